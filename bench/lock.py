@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tripler import read  # noqa: E402
+from tripler.figures import line, lowest_swing  # noqa: E402
+from tripler.lock import crossings, lock_time, phase_drift, start_time, worst_drift  # noqa: E402
+from tripler.spectrum import harmonics, hrr, worse_leg  # noqa: E402
+
+T_EN = 0.2e-9
+FREE_STOP = 6.2e-9
+LOCK_STOP = 7.2e-9
+INPUTS = {"19g5": 19.5e9, "20g0": 20.0e9, "20g5": 20.5e9}
+# the generator's drive pulls the locked band about 1.5 GHz below the free-running
+# frequency (typical corner, see doc/lock_band_offset.rst), so codes are ranked against this
+FREE_TARGET = 61.5e9
+NOMINAL_CODE = 1
+SOURCE = "schematic"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+WATCH = ["v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "i(vdd)", "v(xdut.xcore.xosc.tail)", "v(xdut.xbuf.tail)"]
+SETTLING = ["v(xdut.xcore.vb_hg)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.xcore.xcascode.gp)", "v(xdut.xcore.xcascode.gn)"]
+
+
+def simulate(name, params, stop, saved):
+    folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    kit = "" if re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\b", netlist.read_text()) else f".include {KIT_CELLS}"
+    deck = "\n".join([
+        f"* tripler {name}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {netlist}",
+        kit,
+        f".include {ROOT}/bench/tb_tripler.spice",
+        ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
+        ".control",
+        "save " + " ".join(saved),
+        f"tran 0.2p {stop} 0 0.2p",
+        "write run.raw " + " ".join(saved),
+        ".endc",
+        ".end",
+        "",
+    ])
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode or re.search(r"(?im)^(error|.*timestep too small|.*simulation\(s\) aborted)", done.stdout + done.stderr):
+        raise SystemExit(f"ngspice failed in {folder}")
+    return read(folder / "run.raw")
+
+
+def free_run(code):
+    params = {"ain": 0, "code1": code >> 1, "code0": code & 1}
+    raw = simulate(f"free{code}", params, FREE_STOP, WATCH)
+    tank = raw.trace("v(xdut.tp)") - raw.trace("v(xdut.tn)")
+    edges = crossings(raw.time, tank)
+    edges = edges[edges > raw.time[-1] - 1e-9]
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) > 2 else float("nan")
+    try:
+        start = start_time(raw.time, tank, T_EN, floor=0.02)
+    except ValueError as error:
+        print(f"free-running run at code {code}: {error}")
+        start = float("nan")
+    return frequency, start
+
+
+def lock_run(tag, fin, code):
+    params = {"fin": fin, "code1": code >> 1, "code0": code & 1}
+    raw = simulate(f"lock{tag}_code{code}", params, LOCK_STOP, WATCH + SETTLING * (tag == "20g0"))
+    time = raw.time
+    outp, outn = raw.trace("v(outp)"), raw.trace("v(outn)")
+    out = outp - outn
+    figures = {"raw": raw}
+    try:
+        figures["drift"] = worst_drift(phase_drift(time, out, 3 * fin))
+    except ValueError as error:
+        print(f"{tag} at code {code}: {error}")
+        figures["drift"] = float("nan")
+    try:
+        figures["locked_at"] = lock_time(time, out, 3 * fin, T_EN)
+    except ValueError as error:
+        print(f"{tag} at code {code}: {error}")
+        figures["locked_at"] = float("nan")
+    last = time > time[-1] - 1e-9
+    figures["vout_ppd"] = float(out[last].max() - out[last].min())
+    legs = [harmonics(time, leg, fin) for leg in (outp, outn)]
+    figures["hrr1"] = worse_leg(*(hrr(levels, 1) for levels in legs))
+    figures["hrr2"] = worse_leg(*(hrr(levels, 2) for levels in legs))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    figures["power"] = -vdd * float(np.mean(raw.trace("i(vdd)")[last]))
+    tank_p, tank_n = raw.trace("v(xdut.tp)"), raw.trace("v(xdut.tn)")
+    tail_osc, tail_buf = raw.trace("v(xdut.xcore.xosc.tail)"), raw.trace("v(xdut.xbuf.tail)")
+    after = time > T_EN
+    figures["vce"] = max(float(np.max(node[after] - tail[after])) for node, tail in
+                         ((tank_p, tail_osc), (tank_n, tail_osc), (outp, tail_buf), (outn, tail_buf)))
+    figures["vbc"] = max(float(np.max(base[after] - collector[after])) for base, collector in
+                         ((tank_n, tank_p), (tank_p, tank_n), (tank_p, outp), (tank_n, outn)))
+    return figures
+
+
+def worst(values):
+    values = list(values)
+    return float("nan") if any(np.isnan(values)) else max(values)
+
+
+def emit(name, value, digits=2):
+    # a figure that could not be taken is left out, so its row fails for want of a value
+    if np.isfinite(value):
+        print(line(name, value, SOURCE, digits))
+    else:
+        print(f"no figure {name}: see the messages above")
+
+
+def settle_ns(raw, name, period=50e-12, share=0.02):
+    # mean over each input period, so the node's own 20 GHz ripple is not taken for settling
+    grid = np.arange(raw.time[0], raw.time[-1], period / 16)
+    trace = np.interp(grid, raw.time, raw.trace(name))
+    blocks = trace[:len(trace) // 16 * 16].reshape(-1, 16).mean(axis=1)
+    ends = grid[15::16][:len(blocks)]
+    final = blocks[-1]
+    outside = np.flatnonzero(np.abs(blocks - final) > share * abs(final))
+    return (ends[outside[-1]] - T_EN) * 1e9 if len(outside) else 0.0
+
+
+def band(code):
+    return {tag: lock_run(tag, fin, code) for tag, fin in INPUTS.items()}
+
+
+def main():
+    # free-running runs: frequency and start of each code
+    free = {code: free_run(code) for code in range(4)}
+    for code, (frequency, start) in free.items():
+        emit(f"f0_code{code}_ghz", frequency / 1e9, 3)
+        emit(f"start_code{code}_ns", start * 1e9, 3)
+
+    # the three inputs at the code nearest the target, then the next-nearest once if the band fails
+    ranked = sorted((code for code in free if np.isfinite(free[code][0])), key=lambda code: abs(free[code][0] - FREE_TARGET))
+    if not ranked:
+        print(f"no code oscillates, so the band is run at the nominal code {NOMINAL_CODE}")
+        ranked = [NOMINAL_CODE]
+    for code in ranked[:2]:
+        runs = band(code)
+        if worst(run["drift"] for run in runs.values()) < 10:
+            break
+    print(f"trim_code = {code} {SOURCE}")
+
+    centre = runs["20g0"]
+    start = free[code][1]
+    emit("drift_20g0_deg", centre["drift"])
+    emit("drift_band_deg", worst(run["drift"] for run in runs.values()))
+    emit("hrr1_db", centre["hrr1"])
+    emit("hrr2_db", centre["hrr2"])
+    emit("vout_ppd_mv", 1e3 * lowest_swing([run["vout_ppd"] for run in runs.values()]), 1)
+    t_lock = worst([start] + [run["locked_at"] - T_EN for run in runs.values()])
+    emit("t_lock_ns", t_lock * 1e9, 3)
+    emit("power_mw", centre["power"] * 1e3, 3)
+    emit("vce_max_v", max(run["vce"] for run in runs.values()), 3)
+    emit("vbc_max_v", max(run["vbc"] for run in runs.values()), 3)
+    for tag, run in runs.items():
+        emit(f"drift_{tag}_deg", run["drift"])
+        emit(f"vout_{tag}_mv", run["vout_ppd"] * 1e3, 1)
+    for name in SETTLING:
+        label = re.sub(r"\W+", "_", name.split(".")[-1]).strip("_")
+        emit(f"settle_{label}_ns", settle_ns(centre["raw"], name), 3)
+
+
+if __name__ == "__main__":
+    main()

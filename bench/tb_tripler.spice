@@ -1,0 +1,35 @@
+* surroundings of the whole IP: source legs, reference current, enable, trim and loads
+
+.include ../spice/tripler.spice
+
+.param fin=20g ain=0.316 code1=0 code0=1 t_en=0.2n noise=0.2m
+
+vdd vdd 0 {vdd}
+
+* 50 ohm differential source, 0 dBm available: 0.316 V open-circuit a leg
+vsp sp 0 dc 0 sin(0 {ain} {fin})
+vsn sn 0 dc 0 sin(0 {-ain} {fin})
+* thermal noise of each 25 ohm leg to about 50 GHz, 0.2 mV rms, drawn from the run's seed;
+* it starts the oscillator in free-running runs, as the circuit's own noise would;
+* the steps are offset from the enable edge, because coincident breakpoints stalled the kit's MOS models
+vnoisep sp spk dc 0 trrandom(2 9.7p 1.3p {noise} 0)
+vnoisen sn snk dc 0 trrandom(2 9.7p 1.3p {noise} 0)
+rsp spk inp 25
+rsn snk inn 25
+
+* reference current from the chip's bias source
+ibias vdd ibias 100u
+
+* enable and trim through kit inverters
+ven en_b 0 pulse({vdd} 0 {t_en} 20p 20p 1 2)
+xinven en en_b vdd 0 sg13g2_inv_1
+vtrim1 trim1_b 0 {vdd*(1-code1)}
+xinvtrim1 trim1 trim1_b vdd 0 sg13g2_inv_1
+vtrim0 trim0_b 0 {vdd*(1-code0)}
+xinvtrim0 trim0 trim0_b vdd 0 sg13g2_inv_1
+
+xdut inp inn outp outn ibias en trim1 trim0 vdd 0 tripler
+
+* next stage: 50 fF a side
+xloadp outp 0 cap_cmim w=5.75u l=5.75u
+xloadn outn 0 cap_cmim w=5.75u l=5.75u

@@ -1,0 +1,3 @@
+from .rawfile import RawFileError, read
+
+__all__ = ["RawFileError", "read"]
