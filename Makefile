@@ -8,7 +8,7 @@ CORNER ?= typical
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all netlists test signoff check clean
+.PHONY: all deps netlists test signoff check clean
 
 all: netlists
 
@@ -19,15 +19,18 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/xschem $<
 	@test -s $@
 
-test:
+deps:
+	python3 -m pip install -q -r requirements.txt
+
+test: deps
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: deps netlists
 	signoff run $(CONFIG)
 
 check: netlists test signoff
 
-sim-%: netlists
+sim-%: deps netlists
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 clean:

@@ -20,7 +20,7 @@ FREE_STOP = 6.2e-9
 LOCK_STOP = 7.2e-9
 INPUTS = {"19g5": 19.5e9, "20g0": 20.0e9, "20g5": 20.5e9}
 # the generator's drive pulls the locked band about 1.5 GHz below the free-running
-# frequency (typical corner, see doc/lock_band_offset.rst), so codes are ranked against this
+# frequency at typical, so codes are ranked against this rather than 60 GHz
 FREE_TARGET = 61.5e9
 NOMINAL_CODE = 1
 SOURCE = "schematic"
@@ -61,15 +61,15 @@ def free_run(code):
     params = {"ain": 0, "code1": code >> 1, "code0": code & 1}
     raw = simulate(f"free{code}", params, FREE_STOP, WATCH)
     tank = raw.trace("v(xdut.tp)") - raw.trace("v(xdut.tn)")
-    edges = crossings(raw.time, tank)
-    edges = edges[edges > raw.time[-1] - 1e-9]
-    frequency = (len(edges) - 1) / (edges[-1] - edges[0]) if len(edges) > 2 else float("nan")
     try:
         start = start_time(raw.time, tank, T_EN, floor=0.02)
     except ValueError as error:
+        # a dead tank still shows filtered noise crossings, which are no frequency
         print(f"free-running run at code {code}: {error}")
-        start = float("nan")
-    return frequency, start
+        return float("nan"), float("nan")
+    edges = crossings(raw.time, tank)
+    edges = edges[edges > raw.time[-1] - 1e-9]
+    return (len(edges) - 1) / (edges[-1] - edges[0]), start
 
 
 def lock_run(tag, fin, code):

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {class c pair: 120u gives about 0.25 mA of 60 GHz current a side at 0.9 mA under drive} 40 -200 0 0 0.2 0.2 {}
-T {1 pF keeps the gate within 5% of the source leg at 20 GHz} -380 -200 0 0 0.2 0.2 {}
-T {500 ohm: gate bias settles in about 0.6 ns and loads the 25 ohm leg by 5%} -380 120 0 0 0.2 0.2 {}
+T {1 pF: 8 ohm at 20 GHz, small against the gate capacitance} -380 -200 0 0 0.2 0.2 {}
+T {500 ohm: time constant about 0.6 ns with cin and the gate, and light load on the 25 ohm leg} -380 120 0 0 0.2 0.2 {}
 T {wire load estimate} 360 -200 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=inp}
 C {iopin.sym} -600 -280 0 0 {name=p2 lab=inn}

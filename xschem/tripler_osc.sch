@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {nx 1: smallest hbt, 8 fF of its own on each tank side} 40 -240 0 0 0.2 0.2 {}
-T {16 fingers of the bias unit, about 0.7 mA: the least that still starts at slow and hot} 40 120 0 0 0.2 0.2 {}
-T {trim lsb: 6 fF steps the tank by about 1.8 GHz} -380 -240 0 0 0.2 0.2 {}
+T {nx 1: smallest hbt, least capacitance on the tank} 40 -240 0 0 0.2 0.2 {}
+T {12 fingers of the bias unit, about 0.55 mA: more current narrows the locked band below 3 GHz at typical} 40 120 0 0 0.2 0.2 {}
+T {trim lsb: 6 fF steps the tank by about 1.6 GHz at typical} -380 -240 0 0 0.2 0.2 {}
 T {trim msb: twice the lsb, switch scaled with it} -380 120 0 0 0.2 0.2 {}
 T {10 kohm holds each off switch drain at vss, so the swing never forward-biases it} -380 320 0 0 0.2 0.2 {}
 T {wire load estimate} 560 -240 0 0 0.2 0.2 {}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=tn}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=tp}
 C {lab_pin.sym} 220 -70 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 -100 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M7 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M7 l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 80 60 0 0 {name=l10 lab=vb_osc}
 C {lab_pin.sym} 120 90 0 1 {name=l11 lab=vss}

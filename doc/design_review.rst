@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second review of the plan added cases S1 to S3.
+Each finding below gives the failing case, its severity, the fix taken into the
+plan or the design, and the test or run that covers it. Results are from the
+schematic, in the signoff run of this version unless another run is named.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 10 24 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and result
+   * - R1
+     - a 2 mA tail and half the injected current lost in the x nodes give K of
+       0.2 to 0.42 and too narrow a lock range
+     - blocks the specification
+     - K budgeted at the tank nodes; the x nodes made parallel-resonant at
+       60 GHz by the notch; tail cut to 0.55 mA
+     - inject bench prints Iinj, Iosc and K: K = 0.27 at typical, 0.23 at slow,
+       0.50 at slow_cold and 0.26 at fast, below the plan's 0.5 (row
+       injection_ratio, open). The band still locks at typical (locked_band
+       1.01 deg) and misses at fast. The model bench's edge search is not built
+   * - R2
+     - a single-ended notch resonates the x nodes in common mode near 40 GHz
+     - costs margin
+     - differential notch, with a 20 kohm DC return for its inner nodes
+     - inject bench, every corner: differential 1.5 to 2.0 ohm at 20 GHz, 8.0 to
+       9.2 ohm at 40 GHz and 35 to 42 ohm at 60 GHz; common mode 76 to 81, 39 to
+       42 and 27 to 29 ohm, falling with frequency with no resonance
+   * - R3
+     - 0.6 mA of third harmonic needs a class-C bias about 50 mV below threshold
+     - blocks the specification
+     - class C at about 90 uA quiescent, bias from a threshold-tracking replica
+     - hg bench: quiescent 76 to 97 uA a side (row generator_quiescent, met),
+       0.73 to 1.05 mA under drive, third harmonic 224 to 303 uA (row
+       generator_third, met against the project's 200 uA; the plan's 0.6 mA is not
+       reached, see the note on the injection ratio)
+   * - R4
+     - a dead oscillator driven by the injected harmonic alone passes the lock and
+       swing rows
+     - blocks the specification
+     - free-running runs from enable at every corner; t_lock is the later of the
+       free-running start and the lock
+     - planted fault osc_tail_off (vb_osc tied to vss) must fail freerun_amplitude
+       (faults check). The case also occurs for real at slow and slow_cold, where
+       the startup row has no figure although the drift reads locked
+   * - R5
+     - a 1 GHz beat reads 0 degrees over 1 ns from end minus start
+     - blocks the specification
+     - drift is maximum minus minimum of the unwrapped phase in each of the last
+       two 1 ns windows; too few crossings give no figure
+     - pytest: 1 GHz, 0.25 GHz and -1 GHz beats read unlocked, half and two thirds
+       of the reference read unlocked, an empty or short waveform raises (pass)
+   * - R6
+     - 0.5 pC through the 100 uA reference takes 3.6 to 5 ns at enable
+     - blocks the specification
+     - vb_hg from a driver with gain; Rb 500 ohm with 1 pF; Rg Cc 0.23 ns
+     - lock bench at typical: started and locked 2.165 ns after enable (row
+       startup, met at typical); vb_hg settles in 2.95 ns, the x nodes in 1.70 ns
+       and the cascode gates in 1.95 ns. The project's 1 ns settling rows
+       (bias_settling, bias_start) miss at every corner and are open
+   * - R7
+     - the Rg Cc window has zero width
+     - cosmetic
+     - Rg Cc between 0.15 and 0.3 ns
+     - cascode size comment: 1.2 kohm and 190 fF give 0.23 ns at typical, 0.19 ns
+       with the bcs and 0.28 ns with the wcs resistor and capacitor corners
+   * - R8
+     - at slow_cold the HBT Vbe leaves the tail about 0.12 V
+     - costs margin
+     - Nx 1, tail meant to stay saturated at 0.1 V
+     - the oscillator does not start at slow_cold or slow (lock bench); see the note
+       on the oscillator that does not start at the slow corners. Open
+   * - R9
+     - a 1.5 mA buffer tail forward-biases the base-collector junction by 0.7 V
+     - costs margin
+     - buffer tail 12 fingers, about 0.6 mA
+     - lock bench prints vbc_max_v: 0.243 V at typical, 0.408 V at fast (row
+       hbt_vbc, met); buf bench 0.30 to 0.42 V (row buffer_vbc, met)
+   * - R10
+     - switch loss lowers the loaded Q at the high trim codes
+     - costs margin
+     - Q taken for each code from a tank run with every load
+     - tank bench (phase slope at the peak, since the cascode and buffer add a
+       second hump near 70 GHz): Q 5.5 and 5.8 at codes 0 and 3 at typical, 3.0
+       and 3.6 at slow, 3.5 and 4.5 at slow_cold, 9.9 and 8.4 at fast
+   * - R11
+     - drive strength moves K by 2.6 times over the corners, past 1 at fast
+     - blocks the specification
+     - K between 0.5 and 0.9 at every corner; bias tracks threshold
+     - inject bench: K 0.23 to 0.50 over the corners, never near 1. The model
+       refusing K of 1 or more is not built yet
+   * - R12
+     - the runs start with en low and the HBTs at zero current, where self-heating
+       stalled ngspice at -40 C
+     - blocks the specification
+     - self-heating kept where the runs converge
+     - the lock bench runs from en low with self-heating on at slow_cold and fast
+       and converged at both. A stop at the enable edge ("timestep too small")
+       was met instead and cured by rshunt = 1 Tohm. The comparison of selft 0
+       and 1 at typical was not run
+   * - R13
+     - the plan's CI cost exceeds 120 minutes on 2 cores
+     - blocks CI on 2 cores
+     - code from short free-running runs, then three long runs; faults aim at the
+       freerun bench
+     - CI on 8 cores: see the timing at the end of this document
+   * - R14
+     - a listed parent hides its children's layout
+     - blocks the specification
+     - once drawn, tripler_core replaces its four leaves in the cell list
+     - not built yet: the drawn core is on the pending list, with the rule that
+       the binding rows count only when tagged extracted
+   * - S1
+     - an edge search bracketed narrower than the tolerance cannot fail
+       model_edges
+     - blocks the specification
+     - simulate both bracket ends first, require one locked and one unlocked,
+       widen until they differ, else no figure
+     - not built yet: the rule stands in the pending entry of model_edges;
+       tripler.edges.lock_edges already raises on an unbracketed edge (pytest)
+   * - S2
+     - a start measured in a kicked free run with en already high misses an
+       oscillator that starts late after enable
+     - blocks the specification
+     - the free-running runs step en and last 6 ns past it; the amplitude must be
+       steady over the last 1 ns
+     - lock bench: en rises at 0.2 ns and the free runs end at 6.2 ns;
+       tripler.lock.start_time raises unless every cycle of the last 1 ns is within
+       10% of the mean (pytest: a still-growing sine raises)
+   * - S3
+     - no bench judges the binding rows on the extracted core
+     - blocks the specification
+     - the lock bench instantiates the extracted tripler_core once drawn; the rows
+       count only when tagged extracted
+     - not built yet: on the pending list under drawn_core; the lock bench tags
+       its figures schematic today
+
+CI time
+-------
+
+The whole of .ci/run on a clean clone is recorded here after each change to the
+benches.

@@ -1,0 +1,32 @@
+Injection ratio below the plan
+==============================
+
+The plan budgets K = Iinj/Iosc between 0.5 and 0.9 at every corner, where Iinj
+is the 60 GHz current that reaches the tank and Iosc = (2/pi) Itail. The inject
+bench measures Iinj as the short-circuit current into tank nodes held at vdd,
+under 0 dBm drive, and Itail from the oscillator with its collectors at vdd.
+
+Attempts
+--------
+1. Class-C pair of 80 um, 300 fF input capacitors, the plan's notch, 1.2 mA
+   tail. About 0.1 mA of third harmonic at the generator drain and 45 uA at the
+   tank, K about 0.1 (scratch transient deck of the first design pass, not kept).
+   The x nodes' 150 fF shunted the harmonic (see the note on injection lost at
+   the generator drains).
+2. Pair of 120 um biased for about 90 uA quiescent, 1 pF input capacitors, a
+   notch resonating the x nodes at 60 GHz, tail of 12 fingers (0.55 mA). The hg
+   bench gives 264 uA of third harmonic a side at typical, and the inject bench
+   K = 0.26 at typical, 0.23 at slow and 0.50 at fast (signoff run of this
+   version, schematic). The locked band at typical covers 19.5 to 20.5 GHz at
+   trim code 0 with 1.0 degree of drift at most (lock bench, schematic).
+
+Analysis
+--------
+The generator's gate swing is set by the 25 ohm source legs and is about
+0.25 V peak. A class-C device then gives about 0.25 mA of third harmonic per
+0.9 mA of DC current, and a larger device loads the x nodes further. More tail
+current raises the oscillator's start-up margin but lowers K: a 16-finger tail
+narrowed the locked band at typical below the 3 GHz that the three inputs
+need. The next attempt is the plan's fallback, a series input coil that
+resonates the gates at 20 GHz and raises the gate swing, together with lower
+tank loading so that a smaller tail still starts at the slow corner.

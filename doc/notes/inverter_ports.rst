@@ -1,0 +1,19 @@
+Kit inverter pins in the benches
+================================
+
+Failure
+-------
+The first lock runs showed the same free-running frequency at every trim code,
+and the enable never rose.
+
+Cause
+-----
+The benches drive en, trim1 and trim0 through the kit's sg13g2_inv_1, whose
+subcircuit pins are Y A VDD VSS, output first. The benches had them as A Y, so
+each inverter drove its own input source and the IP pins floated.
+
+Fix
+---
+Every bench instance now lists the output first. The trim step at typical went
+from 0.02 GHz to about 1.3 GHz per code, as the free-running figures of the
+lock bench show.
