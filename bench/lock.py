@@ -24,7 +24,7 @@ INPUTS = {"19g5": 19.5e9, "20g0": 20.0e9, "20g5": 20.5e9}
 FREE_TARGET = 61.5e9
 NOMINAL_CODE = 1
 SOURCE = "schematic"
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+KIT_CELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 WATCH = ["v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "i(vdd)", "v(xdut.xcore.xosc.tail)", "v(xdut.xbuf.tail)"]
 SETTLING = ["v(xdut.xcore.vb_hg)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.xcore.xcascode.gp)", "v(xdut.xcore.xcascode.gn)"]
 
@@ -165,7 +165,8 @@ def main():
     emit("vce_max_v", max(run["vce"] for run in runs.values()), 3)
     emit("vbc_max_v", max(run["vbc"] for run in runs.values()), 3)
     for tag, run in runs.items():
-        emit(f"drift_{tag}_deg", run["drift"])
+        if tag != "20g0":
+            emit(f"drift_{tag}_deg", run["drift"])
         emit(f"vout_{tag}_mv", run["vout_ppd"] * 1e3, 1)
     for name in SETTLING:
         label = re.sub(r"\W+", "_", name.split(".")[-1]).strip("_")

@@ -28,6 +28,7 @@ xinvtrim1 trim1 trim1_b vdd 0 sg13g2_inv_1
 vtrim0 trim0_b 0 {vdd*(1-code0)}
 xinvtrim0 trim0 trim0_b vdd 0 sg13g2_inv_1
 
+* the HBTs keep the kit's self-heating (selft 1); runs from en low converge with it at every corner
 xdut inp inn outp outn ibias en trim1 trim0 vdd 0 tripler
 
 * next stage: 50 fF a side

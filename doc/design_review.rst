@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second review of the plan added cases S1 to S3.
 Each finding below gives the failing case, its severity, the fix taken into the
 plan or the design, and the test or run that covers it. Results are from the
-schematic, in the signoff run of this version unless another run is named.
+schematic, in the signoff run inside .ci/run on a clean clone of this version,
+unless another run is named.
 
 Findings
 --------
@@ -25,10 +26,10 @@ Findings
      - blocks the specification
      - K budgeted at the tank nodes; the x nodes made parallel-resonant at
        60 GHz by the notch; tail cut to 0.55 mA
-     - inject bench prints Iinj, Iosc and K: K = 0.27 at typical, 0.23 at slow,
+     - inject bench prints Iinj, Iosc and K: K = 0.27 at typical, 0.22 at slow,
        0.50 at slow_cold and 0.26 at fast, below the plan's 0.5 (row
        injection_ratio, open). The band still locks at typical (locked_band
-       1.01 deg) and misses at fast. The model bench's edge search is not built
+       1.00 deg) and misses at fast. The model bench's edge search is not built
    * - R2
      - a single-ended notch resonates the x nodes in common mode near 40 GHz
      - costs margin
@@ -41,7 +42,7 @@ Findings
      - blocks the specification
      - class C at about 90 uA quiescent, bias from a threshold-tracking replica
      - hg bench: quiescent 76 to 97 uA a side (row generator_quiescent, met),
-       0.73 to 1.05 mA under drive, third harmonic 224 to 303 uA (row
+       0.72 to 1.05 mA under drive, third harmonic 224 to 302 uA (row
        generator_third, met against the project's 200 uA; the plan's 0.6 mA is not
        reached, see the note on the injection ratio)
    * - R4
@@ -64,9 +65,9 @@ Findings
      - 0.5 pC through the 100 uA reference takes 3.6 to 5 ns at enable
      - blocks the specification
      - vb_hg from a driver with gain; Rb 500 ohm with 1 pF; Rg Cc 0.23 ns
-     - lock bench at typical: started and locked 2.165 ns after enable (row
-       startup, met at typical); vb_hg settles in 2.95 ns, the x nodes in 1.70 ns
-       and the cascode gates in 1.95 ns. The project's 1 ns settling rows
+     - lock bench at typical: started and locked 2.182 ns after enable (row
+       startup, met at typical); vb_hg settles in 2.95 ns, the x nodes in 1.55 ns
+       and the cascode gates in 1.80 ns. The project's 1 ns settling rows
        (bias_settling, bias_start) miss at every corner and are open
    * - R7
      - the Rg Cc window has zero width
@@ -84,7 +85,7 @@ Findings
      - a 1.5 mA buffer tail forward-biases the base-collector junction by 0.7 V
      - costs margin
      - buffer tail 12 fingers, about 0.6 mA
-     - lock bench prints vbc_max_v: 0.243 V at typical, 0.408 V at fast (row
+     - lock bench prints vbc_max_v: 0.243 V at typical, 0.409 V at fast (row
        hbt_vbc, met); buf bench 0.30 to 0.42 V (row buffer_vbc, met)
    * - R10
      - switch loss lowers the loaded Q at the high trim codes
@@ -97,15 +98,15 @@ Findings
      - drive strength moves K by 2.6 times over the corners, past 1 at fast
      - blocks the specification
      - K between 0.5 and 0.9 at every corner; bias tracks threshold
-     - inject bench: K 0.23 to 0.50 over the corners, never near 1. The model
+     - inject bench: K 0.22 to 0.50 over the corners, never near 1. The model
        refusing K of 1 or more is not built yet
    * - R12
      - the runs start with en low and the HBTs at zero current, where self-heating
        stalled ngspice at -40 C
      - blocks the specification
      - self-heating kept where the runs converge
-     - the lock bench runs from en low with self-heating on at slow_cold and fast
-       and converged at both. A stop at the enable edge ("timestep too small")
+     - the lock bench runs from en low with self-heating on at every corner,
+       slow_cold and fast included, and converged at each. A stop at the enable edge ("timestep too small")
        was met instead and cured by rshunt = 1 Tohm. The comparison of selft 0
        and 1 at typical was not run
    * - R13
@@ -113,7 +114,7 @@ Findings
      - blocks CI on 2 cores
      - code from short free-running runs, then three long runs; faults aim at the
        freerun bench
-     - CI on 8 cores: see the timing at the end of this document
+     - CI on 8 cores: 14.1 minutes of wall time, 57 CPU minutes (see the end of this document)
    * - R14
      - a listed parent hides its children's layout
      - blocks the specification
@@ -148,5 +149,7 @@ Findings
 CI time
 -------
 
-The whole of .ci/run on a clean clone is recorded here after each change to the
-benches.
+The whole of .ci/run on a clean clone of this version, on 8 cores, took 14.1
+minutes of wall time and 57 minutes of CPU time (user and system, from the
+shell's time). The spec check took 793 s and the planted fault 44 s, as signoff
+reported them. On 2 cores the CPU time alone needs at least 29 minutes.

@@ -1,16 +1,10 @@
 import numpy as np
 import pytest
+from synthetic import ngspice_steps
 
 from tripler.lock import crossings, is_locked, phase_drift, start_time, lock_time
 
 F_REF = 60e9
-
-
-def ngspice_steps(stop, seed, smallest=0.1e-12, largest=0.6e-12):
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(smallest, largest, int(stop / smallest) + 2)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop], stop)
 
 
 def output(time, frequency, offset=0.0, amplitude=0.3):

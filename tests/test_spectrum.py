@@ -2,17 +2,11 @@ import math
 
 import numpy as np
 import pytest
+from synthetic import ngspice_steps
 
 from tripler.spectrum import harmonics, hrr
 
 F_IN = 20e9
-
-
-def ngspice_steps(stop, seed, smallest=0.1e-12, largest=0.6e-12):
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(smallest, largest, int(stop / smallest) + 2)
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop], stop)
 
 
 def tones(time, amplitudes, offset=0.6):

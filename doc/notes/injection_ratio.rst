@@ -16,9 +16,10 @@ Attempts
 2. Pair of 120 um biased for about 90 uA quiescent, 1 pF input capacitors, a
    notch resonating the x nodes at 60 GHz, tail of 12 fingers (0.55 mA). The hg
    bench gives 264 uA of third harmonic a side at typical, and the inject bench
-   K = 0.26 at typical, 0.23 at slow and 0.50 at fast (signoff run of this
-   version, schematic). The locked band at typical covers 19.5 to 20.5 GHz at
-   trim code 0 with 1.0 degree of drift at most (lock bench, schematic).
+   K = 0.27 at typical, 0.22 at slow, 0.50 at slow_cold and 0.26 at fast (signoff
+   run in .ci/run on a clean clone of this version, schematic). The locked band at
+   typical covers 19.5 to 20.5 GHz at trim code 0 with 1.0 degree of drift at most
+   (lock bench, same run).
 
 Analysis
 --------

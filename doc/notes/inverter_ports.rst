@@ -15,5 +15,5 @@ each inverter drove its own input source and the IP pins floated.
 Fix
 ---
 Every bench instance now lists the output first. The trim step at typical went
-from 0.02 GHz to about 1.3 GHz per code, as the free-running figures of the
-lock bench show.
+from under 0.01 GHz to 1.0 to 1.7 GHz per code, as the free-running figures of
+the lock bench show.

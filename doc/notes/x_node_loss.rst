@@ -27,5 +27,6 @@ Fix
 ---
 Cg is 1.6 pF a leg, Lp 66 pH and Cp 14 fF. The zero stays at 20 GHz and the x
 nodes, notch and node capacitance together are parallel-resonant near 60 GHz.
-The small-signal transfer to the tank rose to 0.57. The inject bench prints the
+In the same kind of small-signal scratch deck, at the operating point under
+drive, the share that reaches the tank rose to 0.57. The inject bench prints the
 differential impedance at the x nodes (notch_zero and x_resonance rows).

@@ -41,18 +41,18 @@ This version is a first cut on schematic transistors. It locks over the whole 19
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from the `signoff run signoff/tripler.toml` of this version. The lock bench picks the trim code at each corner from four free-running runs and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
+Every figure below comes from the schematic (no layout is extracted yet), from the `signoff run signoff/tripler.toml` inside `.ci/run` on a clean clone of this version. The lock bench picks the trim code at each corner from four free-running runs and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
 
 | row | limit | typical | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
-| drift at 20.0 GHz (deg) | at most 10 | 0.58 | 1.87 | 1.93 | 319.66 | typical met; corners open |
-| worst drift of the band (deg) | at most 10 | 1.01 | | | 994.84 | typical met; corners open |
-| HRR1 (dBc) | at least 25 | 63.85 | 50.93 | 48.13 | 42.05 | met |
-| HRR2, worst of 20 mismatch samples (dBc) | at least 30 | 47.48 | | | | met |
-| differential output (mVpp) | at least 300 | 460.0 | 81.5 | 166.6 | 858.1 | slow corners open |
-| enable to started and locked (ns) | at most 5 | 2.165 | none | none | none | typical met; corners open |
+| drift at 20.0 GHz (deg) | at most 10 | 0.58 | 0.98 | 0.79 | 317.36 | typical met; corners open |
+| worst drift of the band (deg) | at most 10 | 1.00 | 1.50 | 1.20 | 993.27 | typical met; corners open |
+| HRR1 (dBc) | at least 25 | 63.87 | 53.11 | 52.40 | 42.10 | met |
+| HRR2, worst of 20 mismatch samples (dBc) | at least 30 | 47.53 | | | | met |
+| differential output (mVpp) | at least 300 | 459.2 | 107.2 | 272.0 | 858.1 | slow corners open |
+| enable to started and locked (ns) | at most 5 | 2.182 | none | none | none | typical met; corners open |
 | core, buffer and bias power (mW) | at most 16 | 4.05 | | | | met |
-| highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 0.894 | met |
+| highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 0.893 | met |
 
 At slow and slow_cold the oscillator does not start, and the drift and output there are those of the injected harmonic alone. The startup row catches this, because a lock time needs a free-running start at the chosen code. The doc/notes folder has a note on each design failure met so far, with its cause and fix.
 
@@ -65,7 +65,7 @@ make sim-lock          # the whole IP at the typical corner: code choice and the
 bash .ci/run           # installs the packages, builds the netlists, runs pytest and signoff
 ```
 
-`make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`). `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package.
+`make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package.
 
 ## Sign-off
 
