@@ -26,8 +26,8 @@ Analysis
 The generator's gate swing is set by the 25 ohm source legs and is about
 0.25 V peak. A class-C device then gives about 0.25 mA of third harmonic per
 0.9 mA of DC current, and a larger device loads the x nodes further. More tail
-current raises the oscillator's start-up margin but lowers K: a 16-finger tail
-narrowed the locked band at typical below the 3 GHz that the three inputs
-need. The next attempt is the plan's fallback, a series input coil that
+current raises the oscillator's start-up margin but lowers K: with a 16-finger
+tail, a signoff sim run of the lock bench at typical during design locked 19.5
+and 20.0 GHz but not 20.5 GHz at code 1, and only 19.5 GHz at code 2. The next attempt is the plan's fallback, a series input coil that
 resonates the gates at 20 GHz and raises the gate swing, together with lower
 tank loading so that a smaller tail still starts at the slow corner.
