@@ -154,7 +154,6 @@ def main():
 
     centre = runs["20g0"]
     start = free[code][1]
-    emit("drift_20g0_deg", centre["drift"])
     emit("drift_band_deg", worst(run["drift"] for run in runs.values()))
     emit("hrr1_db", centre["hrr1"])
     emit("hrr2_db", centre["hrr2"])
@@ -165,8 +164,7 @@ def main():
     emit("vce_max_v", max(run["vce"] for run in runs.values()), 3)
     emit("vbc_max_v", max(run["vbc"] for run in runs.values()), 3)
     for tag, run in runs.items():
-        if tag != "20g0":
-            emit(f"drift_{tag}_deg", run["drift"])
+        emit(f"drift_{tag}_deg", run["drift"])
         emit(f"vout_{tag}_mv", run["vout_ppd"] * 1e3, 1)
     for name in SETTLING:
         label = re.sub(r"\W+", "_", name.split(".")[-1]).strip("_")
