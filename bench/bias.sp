@@ -1,4 +1,5 @@
 tripler_bias start-up and quiescent bench
+.include ../models/coil.spice
 
 * supplies and reference current
 vdd vdd 0 {vdd}
@@ -16,7 +17,9 @@ xrsp inp 0 0 rsil w=2e-6 l=6e-6 m=1 b=0
 xrsn inn 0 0 rsil w=2e-6 l=6e-6 m=1 b=0
 vxp xp 0 0.45
 vxn xn 0 0.45
-xhg inp inn xp xn vb_hg 0 tripler_hg
+xhg inp inn cp cn gp gn xp xn vb_hg 0 tripler_hg
+xlgp cp gp coil l=550p
+xlgn cn gn coil l=550p
 
 * oscillator and buffer tails
 vtosc tosc 0 0.2
@@ -37,7 +40,7 @@ meas tran i_buf avg i(vtbuf) from=15n to=16n
 
 * last exit from the 2% band around each final value
 let t_last = 0
-foreach node vb_hg vb_osc vb_buf xhg.gp xhg.gn
+foreach node vb_hg vb_osc vb_buf gp gn
   let final = v($node)[length(time)-1]
   let outside = time * (abs(v($node)/final - 1) gt 0.02)
   if vecmax(outside) gt t_last

@@ -12,7 +12,9 @@ ven en_b 0 0
 xinven en en_b vdd 0 sg13g2_inv_1
 
 xbias ibias en vb_hg vb_osc vb_buf vdd 0 tripler_bias
-xdut inp inn xgp xgn vb_hg 0 tripler_hg
+xdut inp inn cp cn gp gn xgp xgn vb_hg 0 tripler_hg
+xlgp cp gp coil l=550p
+xlgn cn gn coil l=550p
 
 * drain current probes, then the cascode and notch as the real load
 vprobep xgp xp 0
@@ -24,7 +26,7 @@ vtankp vdd tp 0
 vtankn vdd tn 0
 
 .control
-save i(vprobep) i(vproben) v(xdut.gp)
+save i(vprobep) i(vproben) v(gp)
 * quiescent, no input
 alterparam ain=0
 reset
@@ -38,7 +40,7 @@ alterparam ain=0.316
 reset
 tran 0.2p 3n 2n 0.2p
 meas tran idrive avg i(vprobep) from=2n to=3n
-meas tran vg_pp pp v(xdut.gp) from=2n to=3n
+meas tran vg_pp pp v(gp) from=2n to=3n
 let idrive_ma = -1e3*idrive
 let vgate_pk_mv = 500*vg_pp
 linearize i(vprobep) i(vproben)

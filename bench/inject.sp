@@ -14,7 +14,9 @@ vtrim trim_b 0 0
 xinvtrim trim0 trim_b vdd 0 sg13g2_inv_1
 
 xbias ibias en vb_hg vb_osc vb_buf vdd 0 tripler_bias
-xhg inp inn xp xn vb_hg 0 tripler_hg
+xhg inp inn cp cn gp gn xp xn vb_hg 0 tripler_hg
+xlgp cp gp coil l=550p
+xlgn cn gn coil l=550p
 xdut xp xn tp tn vdd 0 tripler_cascode
 xnotch xp xn yp yn 0 tripler_notch
 xlp yp yn coil l=66p

@@ -14,15 +14,17 @@ vtrim0 trim0_b 0 {vdd*(1-code0)}
 xinvtrim0 trim0 trim0_b vdd 0 sg13g2_inv_1
 
 xbias ibias en vb_hg vb_osc vb_buf vdd 0 tripler_bias
-xhg inp inn xp xn vb_hg 0 tripler_hg
+xhg inp inn cp cn gp gn xp xn vb_hg 0 tripler_hg
+xlgp cp gp coil l=550p
+xlgn cn gn coil l=550p
 xcascode xp xn tp tn vdd 0 tripler_cascode
 xnotch xp xn yp yn 0 tripler_notch
 xlp yp yn coil l=66p
 
 * the oscillator's tail is held off, so the pair adds only its capacitance
 xdut tp tn 0 trim1 trim0 0 tripler_osc
-xltp vdd tp coil l=100p
-xltn vdd tn coil l=100p
+xltp vdd tp coil l=90p
+xltn vdd tn coil l=90p
 xbuf tp tn outp outn vb_buf 0 tripler_buf
 xlbp vdd outp coil l=122p
 xlbn vdd outn coil l=122p

@@ -6,7 +6,7 @@ S {}
 E {}
 T {nx=1, the smallest hbt, so the tank sees the least capacitance} 40 -20 0 0 0.2 0.2 {}
 T {nx=1, matched to q7} 640 -20 0 0 0.2 0.2 {}
-T {12 unit fingers of the vb_buf mirror for 0.6 ma, which swings 0.9 vpp and keeps the base-collector junction off} 340 150 0 0 0.2 0.2 {}
+T {16 unit fingers of the vb_buf mirror, about 0.8 ma: 360 mvpp out at slow, and base-collector forward 0.49 v at fast} 340 150 0 0 0.2 0.2 {}
 T {3f wire estimate} -190 -240 0 0 0.2 0.2 {}
 T {3f wire estimate} -30 -240 0 0 0.2 0.2 {}
 T {3f wire estimate} 130 -240 0 0 0.2 0.2 {}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=p11 lab=outn}
 C {lab_pin.sym} 580 0 0 0 {name=p12 lab=tn}
 C {lab_pin.sym} 620 30 0 1 {name=p13 lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 160 0 0 {name=M9 l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 160 0 0 {name=M9 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 130 0 1 {name=p15 lab=tail}
 C {lab_pin.sym} 280 160 0 0 {name=p16 lab=vb_buf}
 C {lab_pin.sym} 320 190 0 1 {name=p17 lab=vss}
@@ -44,3 +44,14 @@ C {lab_pin.sym} 120 -190 0 0 {name=p24 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 280 -220 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 280 -250 0 0 {name=p25 lab=tn}
 C {lab_pin.sym} 280 -190 0 0 {name=p26 lab=vss}
+T {neutralising dummies: the base-collector junction of an unused nx=1 hbt, same bias and corner as cbc of q7 and q8, cancels the feedback of the tuned load into the tank} 840 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 900 0 0 0 {name=Q9 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 920 -30 0 1 {name=p27 lab=outn}
+C {lab_pin.sym} 880 0 0 0 {name=p28 lab=tp}
+C {lab_pin.sym} 920 30 0 1 {name=p29 lab=tp}
+C {lab_pin.sym} 920 0 0 1 {name=p30 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q10 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 -30 0 1 {name=p31 lab=outp}
+C {lab_pin.sym} 1180 0 0 0 {name=p32 lab=tn}
+C {lab_pin.sym} 1220 30 0 1 {name=p33 lab=tn}
+C {lab_pin.sym} 1220 0 0 1 {name=p34 lab=vss}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {nx 1: smallest hbt, least capacitance on the tank} 40 -240 0 0 0.2 0.2 {}
-T {12 fingers of the bias unit, about 0.55 mA: more current narrows the locked band below 3 GHz at typical} 40 120 0 0 0.2 0.2 {}
-T {trim lsb: 6 fF steps the tank by about 1.6 GHz at typical} -380 -240 0 0 0.2 0.2 {}
+T {18 fingers of the bias unit, about 1 ma: starts at slow, code 0, within 4.3 ns of en} 40 120 0 0 0.2 0.2 {}
+T {trim lsb: 10 ff steps the tank by about 2.9 ghz at typical, a third of the corner spread} -380 -240 0 0 0.2 0.2 {}
 T {trim msb: twice the lsb, switch scaled with it} -380 120 0 0 0.2 0.2 {}
 T {10 kohm holds each off switch drain at vss, so the swing never forward-biases it} -380 320 0 0 0.2 0.2 {}
 T {wire load estimate} 560 -240 0 0 0.2 0.2 {}
@@ -26,39 +26,39 @@ C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=tn}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=tp}
 C {lab_pin.sym} 220 -70 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 -100 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M7 l=0.5u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M7 l=0.5u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 80 60 0 0 {name=l10 lab=vb_osc}
 C {lab_pin.sym} 120 90 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 120 60 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 -100 0 0 {name=C1 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 -100 0 0 {name=C1 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 -130 0 0 {name=l13 lab=tp}
 C {lab_pin.sym} -400 -70 0 0 {name=l14 lab=a0p}
-C {sg13g2_pr/cap_cmim.sym} -300 -100 0 0 {name=C2 model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -100 0 0 {name=C2 model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -130 0 0 {name=l15 lab=tn}
 C {lab_pin.sym} -300 -70 0 0 {name=l16 lab=a0n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 0 0 0 {name=M1 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -30 0 1 {name=l17 lab=a0p}
 C {lab_pin.sym} -420 0 0 0 {name=l18 lab=trim0}
 C {lab_pin.sym} -380 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} -380 0 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=M2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 0 0 0 {name=M2 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -30 0 1 {name=l21 lab=a0n}
 C {lab_pin.sym} -320 0 0 0 {name=l22 lab=trim0}
 C {lab_pin.sym} -280 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -280 0 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=C3 model=cap_cmim w=2.83e-6 l=2.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=C3 model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 170 0 0 {name=l25 lab=tp}
 C {lab_pin.sym} -400 230 0 0 {name=l26 lab=a1p}
-C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=C4 model=cap_cmim w=2.83e-6 l=2.83e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=C4 model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 0 0 {name=l27 lab=tn}
 C {lab_pin.sym} -300 230 0 0 {name=l28 lab=a1n}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 270 0 1 {name=l29 lab=a1p}
 C {lab_pin.sym} -420 300 0 0 {name=l30 lab=trim1}
 C {lab_pin.sym} -380 330 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} -380 300 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=M4 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 300 0 0 {name=M4 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 270 0 1 {name=l33 lab=a1n}
 C {lab_pin.sym} -320 300 0 0 {name=l34 lab=trim1}
 C {lab_pin.sym} -280 330 0 1 {name=l35 lab=vss}

@@ -1,0 +1,171 @@
+Corner plan
+===========
+
+The first cut locks the whole band at typical and nowhere else. This note
+works the four corners through Adler's relation and sets the changes that the
+blocks take to hold lock at each of them with one trim code per corner.
+Figures marked scratch come from decks run outside the benches during this
+work, on the schematic, and are not kept as benches. The others name their
+bench.
+
+Lock condition
+--------------
+
+With the oscillator current-limited, the lock half-range is
+
+.. math::
+
+   f_L = \frac{f_0}{2Q}\,\frac{K}{\sqrt{1-K^2}}, \qquad
+   K = \frac{I_{inj}}{(2/\pi)\,I_{tail}}
+
+and, since the tank amplitude is A = Iosc·Rp with Rp = Q·w0·L, the same
+half-range for small K reads fL = f0·w0·L·Iinj/(2A). The three inputs ask for
+58.5 to 61.5 GHz at the output, so one code locks them all when
+
+.. math::
+
+   f_L \ge 1.5\ \text{GHz} + |f_c - 60\ \text{GHz}|
+
+where fc is the centre of the locked band at that code. With four codes a step
+S apart, the worst |fc - 60 GHz| is S/2 once the codes span the corner spread,
+so each corner needs fL of at least 1.5 GHz + S/2, plus 0.3 GHz of margin for
+the offset between fc and the free-running frequency by which the lock bench
+picks the code.
+
+What the first cut shows
+------------------------
+
+.. list-table:: loaded tank at trim code 0 and 3, oscillator tail off (tank bench deck, scratch variants)
+   :header-rows: 1
+
+   * - corner
+     - Q, first cut
+     - Rp diff. (ohm), first cut
+     - Q, buffer neutralised
+     - Rp diff. (ohm), buffer neutralised
+   * - typical
+     - 5.5, 5.8
+     - 335, 323
+     - 4.6, 4.1
+     - 391, 311
+   * - slow
+     - 3.0, 3.6
+     - 306, 250
+     - 4.5, 3.6
+     - 365, 273
+   * - fast
+     - 9.9, 8.4
+     - 453, 422
+     - 4.3, 4.3
+     - 406, 339
+
+The buffer's base-collector capacitance couples its tuned load back into the
+tank. Below the load's resonance the fed-back current is a negative
+conductance, above it a positive one, so the tank's Q and its frequency move
+with the buffer's own corner (Q from 3.0 to 9.9). With the buffer replaced by
+10 fF the tank is steady (Q 3.9 to 4.8, Rp 300 to 414 ohm at the four corners),
+and cross-coupled neutralising capacitors of 2 fF, close to the HBT's
+base-collector capacitance, give the same steadiness with the real buffer. A
+4 fF pair over-neutralises. The tank then has Q 10 to 12 at fast and goes
+unstable by itself with 6 fF.
+
+.. list-table:: free-running frequency (GHz) and start after enable, buffer neutralised (lock bench's free-running runs, scratch variants)
+   :header-rows: 1
+
+   * - corner
+     - tail 0.55 mA, code 0
+     - tail 0.55 mA, code 3
+     - tail 1.0 mA, code 0
+     - tail 1.0 mA, code 3
+   * - typical
+     - 63.6 (1.9 ns)
+     - 58.6
+     - 64.3 (1.7 ns)
+     -
+   * - slow
+     - no start
+     -
+     - 60.4 (2.8 ns)
+     -
+   * - slow_cold
+     - 61.7 (3.7 ns)
+     -
+     -
+     -
+   * - fast
+     - 68.0 (1.4 ns)
+     - 62.2
+     -
+     - 62.7
+
+The free-running frequency spreads by about 6.3 GHz at one code, from
+slow_cold to fast (all of the capacitors, the HBT junctions and the MOS
+capacitances move together, while the coils do not). The first cut's trim
+spans 4.5 GHz, so fast is out of reach at every code.
+
+Plan
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - first cut
+     - plan
+     - reason
+   * - buffer
+     - common emitter, tuned load, 0.6 mA
+     - the same, neutralised by 2 fF cap_cmim from each base to the other
+       collector
+     - the tank's Q and frequency no longer follow the buffer's load
+   * - trim step
+     - 1.0 to 1.7 GHz
+     - about 2.1 GHz, 6.3 GHz over the four codes
+     - four codes cover the 6.3 GHz corner spread. fL needed is then
+       1.5 + 1.05 + 0.3, about 2.9 GHz
+   * - oscillator tail
+     - 12 fingers, 0.55 mA, moderate inversion
+     - about 1.0 mA, sized for start at slow at code 0 with a loop gain of
+       about 2, wide enough to stay saturated at 0.1 V
+     - slow starts at code 0, which is the code slow needs (it sits lowest)
+   * - injection
+     - 0.1 mA at the tank, K 0.15 with a 1.0 mA tail
+     - series input coils resonating the generator gates at 20 GHz, the
+       generator widened, the notch retuned to the x nodes' new capacitance
+     - K of 0.4 or more at every corner with the larger tail, for fL of
+       2.9 GHz at Q 4.5
+   * - buffer gain
+     - 0.6 mA
+     - raised so that 300 mVpp at the output needs less tank swing
+     - in the current-limited oscillator fL falls as the amplitude grows
+   * - bias
+     - 2.0 to 4.6 ns to settle
+     - 1 ns at every corner, with a loop-gain bench for the vb_hg driver
+     - leaves the oscillator 4 ns to start and lock at slow
+   * - code choice
+     - free-running frequency nearest 61.5 GHz
+     - free-running frequency nearest 60 GHz plus the offset of the band
+       centre, taken from the lock runs at typical
+     - the band centre sits below the free-running frequency under drive
+
+The budget left for power is wide: the first cut draws 4.05 mW (lock bench at
+typical) against 16 mW, and the plan adds about 0.5 mA in the oscillator,
+0.3 mA in the buffer and the generator's rise, about 1.5 mW in all.
+
+Note that once the tail is set by start-up at the corner with the lowest
+loop gain, the half-range grows with Iinj and the tank's impedance and shrinks
+with the start-up margin, because a larger tail gives a larger amplitude at
+the other corners. The trade is taken against slow at code 0 and checked
+against fast at code 3, where the gain is highest and the amplitude largest.
+
+Risks
+-----
+
+- Neutralisation is exact only at one HBT corner. 2 fF keeps the tank's Q
+  between 3.6 and 4.8 over the corners in the tank bench, while 4 fF already
+  lifts it to 12 at fast. The tank bench runs at every corner, so an
+  over-neutralised tank shows there as a Q above the coil's own 9.
+- The series input coils have Q 3 at 20 GHz, so they raise the gate swing
+  by less than their reactance suggests, and they move the input match.
+- The wider trim lowers Q at code 3 (switch loss), which is the code that fast
+  needs.
