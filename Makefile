@@ -8,7 +8,7 @@ CORNER ?= typical
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all deps netlists test signoff check clean
+.PHONY: all deps netlists test signoff check crossings clean
 
 all: netlists
 
@@ -29,6 +29,20 @@ signoff: deps netlists
 	signoff run $(CONFIG)
 
 check: netlists test signoff
+
+# each block bench once at every crossing; results land in build/crossings, misses included
+CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
+CROSSING_BENCHES := hg inject tank buf bias freerun lock
+
+crossings: deps netlists
+	@mkdir -p build/crossings
+	$(MAKE) -j4 $(CROSSING_BENCHES:%=build/crossings/%.log)
+	grep -h "^row " $(CROSSING_BENCHES:%=build/crossings/%.log) | tee build/crossings/rows.txt
+
+build/crossings/%.log: FORCE
+	for corner in $(CROSSINGS); do signoff sim bench/crossings.toml $* --corner $$corner; done > $@ 2>&1 || true
+
+FORCE:
 
 sim-%: deps netlists
 	signoff sim $(CONFIG) $* --corner $(CORNER)
