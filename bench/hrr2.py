@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import sys
 from pathlib import Path
@@ -7,18 +8,31 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tripler import read  # noqa: E402
-from tripler.figures import line  # noqa: E402
+from tripler.figures import line, spur_figures  # noqa: E402
 from tripler.lock import phase_drift, worst_drift  # noqa: E402
 from tripler.spectrum import harmonics, hrr, worse_leg  # noqa: E402
 
 FIN = 20e9
 
 raw = read(Path(os.environ["SIGNOFF_DIR"]) / "mismatch.raw")
-legs = [harmonics(raw.time, raw.trace(name), FIN) for name in ("v(outp)", "v(outn)")]
-print(line("hrr2_db", worse_leg(*(hrr(levels, 2) for levels in legs)), "schematic"))
-print(line("hrr1_db", worse_leg(*(hrr(levels, 1) for levels in legs)), "schematic"))
 try:
     drift = worst_drift(phase_drift(raw.time, raw.trace("v(outp)") - raw.trace("v(outn)"), 3 * FIN))
     print(line("drift_deg", drift, "schematic"))
 except ValueError as error:
     print(f"no figure drift_deg: {error}")
+    drift = math.nan
+
+# spurs only from a locked sample
+legs = [harmonics(raw.time, raw.trace(name), FIN) for name in ("v(outp)", "v(outn)")]
+ratios = []
+for order in (1, 2):
+    try:
+        ratios.append(worse_leg(*(hrr(levels, order) for levels in legs)))
+    except ValueError as error:
+        print(f"HRR{order}: {error}")
+        ratios.append(math.nan)
+figures, withheld = spur_figures(drift, *ratios, run="the sample")
+for name, reason in withheld.items():
+    print(f"no figure {name}: {reason}")
+for name, value in figures.items():
+    print(line(name, value, "schematic"))

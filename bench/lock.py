@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tripler import read  # noqa: E402
-from tripler.figures import line, lowest_swing  # noqa: E402
+from tripler.figures import band_figures, holds_lock, line  # noqa: E402
 from tripler.lock import crossings, lock_time, phase_drift, start_time, worst_drift  # noqa: E402
 from tripler.spectrum import harmonics, hrr, worse_leg  # noqa: E402
 
@@ -24,6 +25,9 @@ INPUTS = {"19g5": 19.5e9, "20g0": 20.0e9, "20g5": 20.5e9}
 FREE_TARGET = 61.5e9
 NOMINAL_CODE = 1
 SOURCE = "schematic"
+# ngspice runs at once within one corner; signoff already runs corners side by side on a
+# shared machine, so two unless TRIPLER_JOBS sets more
+JOBS = int(os.environ.get("TRIPLER_JOBS", "2"))
 KIT_CELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 WATCH = ["v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "i(vdd)", "v(xdut.xcore.xosc.tail)", "v(xdut.xbuf.tail)"]
 SETTLING = ["v(xdut.xcore.vb_hg)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.xcore.xcascode.gp)", "v(xdut.xcore.xcascode.gn)"]
@@ -57,9 +61,12 @@ def simulate(name, params, stop, saved):
     return read(folder / "run.raw")
 
 
-def free_run(code):
+def free_deck(code):
     params = {"ain": 0, "code1": code >> 1, "code0": code & 1}
-    raw = simulate(f"free{code}", params, FREE_STOP, WATCH)
+    return f"free{code}", params, FREE_STOP, WATCH
+
+
+def free_figures(code, raw):
     tank = raw.trace("v(xdut.tp)") - raw.trace("v(xdut.tn)")
     try:
         start = start_time(raw.time, tank, T_EN, floor=0.02)
@@ -72,9 +79,12 @@ def free_run(code):
     return (len(edges) - 1) / (edges[-1] - edges[0]), start
 
 
-def lock_run(tag, fin, code):
+def lock_deck(tag, fin, code):
     params = {"fin": fin, "code1": code >> 1, "code0": code & 1}
-    raw = simulate(f"lock{tag}_code{code}", params, LOCK_STOP, WATCH + SETTLING * (tag == "20g0"))
+    return f"lock{tag}_code{code}", params, LOCK_STOP, WATCH + SETTLING * (tag == "20g0")
+
+
+def lock_figures(tag, fin, code, raw):
     time = raw.time
     outp, outn = raw.trace("v(outp)"), raw.trace("v(outn)")
     out = outp - outn
@@ -106,17 +116,17 @@ def lock_run(tag, fin, code):
     return figures
 
 
-def worst(values):
-    values = list(values)
-    return float("nan") if any(np.isnan(values)) else max(values)
-
-
 def emit(name, value, digits=2):
     # a figure that could not be taken is left out, so its row fails for want of a value
     if np.isfinite(value):
         print(line(name, value, SOURCE, digits))
     else:
         print(f"no figure {name}: see the messages above")
+
+
+def side_by_side(decks):
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(lambda deck: simulate(*deck), decks))
 
 
 def settle_ns(raw, name, period=50e-12, share=0.02):
@@ -131,12 +141,15 @@ def settle_ns(raw, name, period=50e-12, share=0.02):
 
 
 def band(code):
-    return {tag: lock_run(tag, fin, code) for tag, fin in INPUTS.items()}
+    raws = side_by_side([lock_deck(tag, fin, code) for tag, fin in INPUTS.items()])
+    return {tag: lock_figures(tag, fin, code, raw) for (tag, fin), raw in zip(INPUTS.items(), raws)}
 
 
 def main():
     # free-running runs: frequency and start of each code
-    free = {code: free_run(code) for code in range(4)}
+    codes = range(4)
+    raws = side_by_side([free_deck(code) for code in codes])
+    free = {code: free_figures(code, raw) for code, raw in zip(codes, raws)}
     for code, (frequency, start) in free.items():
         emit(f"f0_code{code}_ghz", frequency / 1e9, 3)
         emit(f"start_code{code}_ns", start * 1e9, 3)
@@ -148,24 +161,23 @@ def main():
         ranked = [NOMINAL_CODE]
     for code in ranked[:2]:
         runs = band(code)
-        if worst(run["drift"] for run in runs.values()) < 10:
+        if all(holds_lock(run["drift"]) for run in runs.values()):
             break
     print(f"trim_code = {code} {SOURCE}")
 
+    # drift, spurs and swing, each only where the runs bear it out
+    plain = {tag: {"drift": run["drift"], "lock_ns": (run["locked_at"] - T_EN) * 1e9, "swing_mv": run["vout_ppd"] * 1e3,
+                   "hrr1": run["hrr1"], "hrr2": run["hrr2"]} for tag, run in runs.items()}
+    figures, withheld = band_figures(plain, free[code][1] * 1e9, code)
+    for name, reason in withheld.items():
+        print(f"no figure {name}: {reason}")
+    for name, value in figures.items():
+        print(line(name, value, SOURCE, 1 if name.endswith("_mv") else 3 if name.endswith("_ns") else 2))
+
     centre = runs["20g0"]
-    start = free[code][1]
-    emit("drift_band_deg", worst(run["drift"] for run in runs.values()))
-    emit("hrr1_db", centre["hrr1"])
-    emit("hrr2_db", centre["hrr2"])
-    emit("vout_ppd_mv", 1e3 * lowest_swing([run["vout_ppd"] for run in runs.values()]), 1)
-    t_lock = worst([start] + [run["locked_at"] - T_EN for run in runs.values()])
-    emit("t_lock_ns", t_lock * 1e9, 3)
     emit("power_mw", centre["power"] * 1e3, 3)
     emit("vce_max_v", max(run["vce"] for run in runs.values()), 3)
     emit("vbc_max_v", max(run["vbc"] for run in runs.values()), 3)
-    for tag, run in runs.items():
-        emit(f"drift_{tag}_deg", run["drift"])
-        emit(f"vout_{tag}_mv", run["vout_ppd"] * 1e3, 1)
     for name in SETTLING:
         label = re.sub(r"\W+", "_", name.split(".")[-1]).strip("_")
         emit(f"settle_{label}_ns", settle_ns(centre["raw"], name), 3)

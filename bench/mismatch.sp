@@ -1,6 +1,7 @@
-* tripler locked at 20.0 GHz and the nominal trim code, one mismatch sample a run
+* tripler locked at 20.0 GHz at the lock bench's trim code at typical, one mismatch sample a run
 .include tb_tripler.spice
-.param fin=20g code1=0 code0=1
+* code 0, held to the lock bench's choice by the trim_typical row
+.param fin=20g code1=0 code0=0
 
 .control
 save v(outp) v(outn)

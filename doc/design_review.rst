@@ -50,10 +50,13 @@ Findings
        swing rows
      - blocks the specification
      - free-running runs from enable at every corner; t_lock is the later of the
-       free-running start and the lock
+       free-running start and the lock. The lock bench gives no drift or t_lock at a
+       code whose free-running run did not start, and no HRR or swing from a run
+       that is not locked (tripler.figures.band_figures)
      - planted fault osc_tail_off (vb_osc tied to vss) must fail freerun_amplitude
-       (faults check). The case also occurs for real at slow and slow_cold, where
-       the startup row has no figure although the drift reads locked
+       (faults check); pytest cases of band_figures. The case also occurs for real
+       at slow and slow_cold, where the drift reads locked; the lock bench at slow
+       (signoff sim, lock bench) now prints no drift or t_lock there
    * - R5
      - a 1 GHz beat reads 0 degrees over 1 ns from end minus start
      - blocks the specification

@@ -14,13 +14,30 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from tripler import read  # noqa: E402
+from tripler.figures import parse  # noqa: E402
 from tripler.spectrum import harmonics  # noqa: E402
 
 FIN = 20e9
-runs = sorted(ROOT.glob("build/signoff/tripler.sim.lock/spec/lock/typical/lock20g0_code*/run.raw"))
-if not runs:
-    raise SystemExit("no 20.0 GHz lock run at typical: run `make sim-lock` first")
-raw = read(runs[-1])
+RUNS = ROOT / "build/signoff/tripler.sim.lock/spec/lock/typical"
+
+# the code that the bench printed, because a band that fails leaves a second code's runs beside the first
+log = RUNS / "command.log"
+if not log.is_file():
+    raise SystemExit(f"no lock bench output at typical in {log}: run `make sim-lock` first")
+lines = [text for text in log.read_text().splitlines() if text.startswith("trim_code")]
+if len(lines) != 1:
+    raise SystemExit(f"{log} holds {len(lines)} trim_code lines, not one: run `make sim-lock` again")
+try:
+    code = parse(lines[0])[1]
+except ValueError as error:
+    raise SystemExit(f"{log}: {error}")
+if code not in range(4):
+    raise SystemExit(f"{log}: trim code {code} is not one of 0 to 3")
+code = int(code)
+run = RUNS / f"lock20g0_code{code}/run.raw"
+if not run.is_file():
+    raise SystemExit(f"no 20.0 GHz run at the chosen trim code {code}: {run} is missing")
+raw = read(run)
 time = raw.time
 outp, outn = raw.trace("v(outp)"), raw.trace("v(outn)")
 
@@ -46,6 +63,6 @@ spectrum.set_xlabel("frequency (GHz)")
 spectrum.set_ylabel("dBc, outp")
 spectrum.set_title("harmonics of the input")
 
-figure.suptitle(f"schematic, typical corner, trim code {runs[-1].parent.name[-1]} (lock bench)", fontsize=9)
+figure.suptitle(f"schematic, typical corner, trim code {code} (lock bench)", fontsize=9)
 figure.tight_layout()
 figure.savefig(ROOT / "doc/plots/lock_typical.png")

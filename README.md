@@ -41,20 +41,21 @@ This version is a first cut on schematic transistors. It locks over the whole 19
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from the `signoff run signoff/tripler.toml` inside `.ci/run` on a clean clone of this version. The lock bench picks the trim code at each corner from four free-running runs and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
+Every figure below comes from the schematic (no layout is extracted yet). The lock bench's figures come from the `signoff run signoff/tripler.toml` inside `.ci/run` on a clean clone made before the bench withheld figures, and the cells that read none are those it now withholds. The typical and slow corners were run again with the withholding, and their other figures did not change. The mismatch rows come from `signoff sim signoff/tripler.toml mismatch --samples 20` at trim code 0. The lock bench picks the trim code at each corner from four free-running runs and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
 
 | row | limit | typical | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
-| drift at 20.0 GHz (deg) | at most 10 | 0.58 | 0.98 | 0.79 | 317.36 | typical met; corners open |
-| worst drift of the band (deg) | at most 10 | 1.00 | 1.50 | 1.20 | 993.27 | typical met; corners open |
-| HRR1 (dBc) | at least 25 | 63.87 | 53.11 | 52.40 | 42.10 | met |
-| HRR2, worst of 20 mismatch samples (dBc) | at least 30 | 47.53 | | | | met |
-| differential output (mVpp) | at least 300 | 459.2 | 107.2 | 272.0 | 858.1 | slow corners open |
+| drift at 20.0 GHz (deg) | at most 10 | 0.58 | none | none | 317.36 | typical met; corners open |
+| worst drift of the band (deg) | at most 10 | 1.00 | none | none | 993.27 | typical met; corners open |
+| HRR1 (dBc) | at least 25 | 63.87 | 53.11 | 52.40 | none | fast open |
+| HRR2, worst of 20 mismatch samples (dBc) | at least 30 | 48.19 | | | | met |
+| drift at 20.0 GHz, worst of 20 mismatch samples (deg) | at most 10 | 0.76 | | | | met |
+| differential output (mVpp) | at least 300 | 459.2 | 107.2 | 272.0 | none | corners open |
 | enable to started and locked (ns) | at most 5 | 2.182 | none | none | none | typical met; corners open |
 | core, buffer and bias power (mW) | at most 16 | 4.05 | | | | met |
 | highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 0.893 | met |
 
-At slow and slow_cold the oscillator does not start, and the drift and output there are those of the injected harmonic alone. The startup row catches this, because a lock time needs a free-running start at the chosen code. The doc/notes folder has a note on each design failure met so far, with its cause and fix.
+The lock bench gives no drift or lock time at a code whose free-running run did not start, and no HRR or output swing from a run that is not locked (drift not under 10 deg), so each such cell reads none and its row fails. At slow and slow_cold the oscillator does not start, and the output there is the injected harmonic alone, which reads as locked (0.98 deg at slow). At fast no code locks. The mismatch samples run at the trim code that the lock bench picks at typical (code 0), which the trim_typical row holds. The doc/notes folder has a note on each design failure met so far, with its cause and fix.
 
 ## Running it
 
@@ -65,7 +66,7 @@ make sim-lock          # the whole IP at the typical corner: code choice and the
 bash .ci/run           # installs the packages, builds the netlists, runs pytest and signoff
 ```
 
-`make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package.
+`make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. The lock bench runs two ngspice processes at once within a corner, and TRIPLER_JOBS sets another count. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package.
 
 ## Sign-off
 
@@ -75,9 +76,9 @@ The project needs signoff, the sign-off tool installed on these machines. `signo
 
 | bench | kind | what it does |
 |---|---|---|
-| lock | command, bench/lock.py | four free-running runs (input off, seeded source noise, enable at 0.2 ns, 6 ns past enable), then the three inputs at the chosen code to 7.2 ns |
+| lock | command, bench/lock.py | four free-running runs (input off, seeded source noise, enable at 0.2 ns, 6 ns past enable), then the three inputs at the chosen code to 7.2 ns, two ngspice runs at a time |
 | freerun | deck | the whole IP free-running at the nominal code; the target of the planted fault |
-| mismatch | deck and bench/hrr2.py | 20.0 GHz at the nominal code, one mismatch sample a run |
+| mismatch | deck and bench/hrr2.py | 20.0 GHz at the lock bench's trim code at typical, one mismatch sample a run; no HRR from an unlocked sample |
 | hg | deck | generator behind 25 ohm legs into the cascode: quiescent current, current under drive, third harmonic |
 | inject | deck | x-node impedance at 20, 40 and 60 GHz, short-circuit injection current and K |
 | tank | deck | loaded tank Q at trim codes 0 and 3 with every load |
