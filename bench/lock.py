@@ -20,9 +20,9 @@ T_EN = 0.2e-9
 FREE_STOP = 6.2e-9
 LOCK_STOP = 7.2e-9
 INPUTS = {"19g5": 19.5e9, "20g0": 20.0e9, "20g5": 20.5e9}
-# the generator's drive pulls the locked band about 1.5 GHz below the free-running
-# frequency at typical, so codes are ranked against this rather than 60 GHz
-FREE_TARGET = 61.5e9
+# under drive the locked band sits 2 to 2.5 GHz below the free-running frequency
+# (the generator's current moves the tank), so codes are ranked against this rather than 60 GHz
+FREE_TARGET = 62.5e9
 NOMINAL_CODE = 1
 SOURCE = "schematic"
 # ngspice runs at once within one corner; signoff already runs corners side by side on a
