@@ -106,66 +106,73 @@ spans 4.5 GHz, so fast is out of reach at every code.
 Plan
 ----
 
+The plan below is the one taken after the review of this note (findings C1 to
+C5 in the design review). The review showed that the spread at one code is
+about 8 GHz rather than 6.3 GHz, that a gate coil with the bias resistor at the
+gate gains little, and that a 2 fF MIM cannot follow the HBT's corner.
+
 .. list-table::
    :header-rows: 1
 
    * - item
      - first cut
-     - plan
+     - design
      - reason
    * - buffer
-     - common emitter, tuned load, 0.6 mA
-     - the same, neutralised by 2 fF cap_cmim from each base to the other
-       collector
-     - the tank's Q and frequency no longer follow the buffer's load
+     - common emitter, tuned load, 12-finger tail (0.6 mA)
+     - neutralised by the base-collector junction of an unused npn13G2 from each
+       base to the other collector, 16-finger tail (0.8 mA)
+     - the tank's Q and frequency no longer follow the buffer's load (Q 3.7 to
+       4.6 at the corners and process crossings); more gain for the swing at slow
    * - trim step
      - 1.0 to 1.7 GHz
-     - about 2.1 GHz, 6.3 GHz over the four codes
-     - four codes cover the 6.3 GHz corner spread. fL needed is then
-       1.5 + 1.05 + 0.3, about 2.9 GHz
+     - about 2.9 GHz at typical, capacitors 2.6 and 3.7 um square
+     - four codes cover the 8 GHz corner spread. fL needed is then
+       1.5 + 1.45 + 0.3, about 3.2 GHz, taken by lock runs at each corner
+   * - tank coils
+     - 100 pH
+     - 90 pH
+     - slow's code 0 sits high enough that its band reaches 61.5 GHz
    * - oscillator tail
-     - 12 fingers, 0.55 mA, moderate inversion
-     - about 1.0 mA, sized for start at slow at code 0 with a loop gain of
-       about 2, wide enough to stay saturated at 0.1 V
-     - slow starts at code 0, which is the code slow needs (it sits lowest)
+     - 12 fingers, 0.55 mA
+     - 18 fingers, about 1 mA
+     - slow starts at code 0, the code that slow takes
    * - injection
-     - 0.1 mA at the tank, K 0.15 with a 1.0 mA tail
-     - series input coils resonating the generator gates at 20 GHz, the
-       generator widened, the notch retuned to the x nodes' new capacitance
-     - K of 0.4 or more at every corner with the larger tail, for fL of
-       2.9 GHz at Q 4.5
-   * - buffer gain
-     - 0.6 mA
-     - raised so that 300 mVpp at the output needs less tank swing
-     - in the current-limited oscillator fL falls as the amplitude grows
+     - 0.1 mA at the tank, gate swing 0.25 V peak
+     - 550 pH series gate coils outside the core, vb_hg fed at the capacitor side
+       of each coil
+     - Iinj 233 uA and K 0.41 at typical (inject bench), third harmonic 382 to
+       436 uA a side over the corners (hg bench)
    * - bias
      - 2.0 to 4.6 ns to settle
      - 1 ns at every corner, with a loop-gain bench for the vb_hg driver
      - leaves the oscillator 4 ns to start and lock at slow
    * - code choice
      - free-running frequency nearest 61.5 GHz
-     - free-running frequency nearest 60 GHz plus the offset of the band
-       centre, taken from the lock runs at typical
-     - the band centre sits below the free-running frequency under drive
+     - free-running frequency nearest 62.5 GHz, next code once if the band fails
+     - under drive the band's centre sits 2 to 2.5 GHz below the free-running
+       frequency
 
-The budget left for power is wide: the first cut draws 4.05 mW (lock bench at
-typical) against 16 mW, and the plan adds about 0.5 mA in the oscillator,
-0.3 mA in the buffer and the generator's rise, about 1.5 mW in all.
+With the gate coils the generator draws about 2.2 mA a side under drive (hg
+bench), so power at typical rises to about 7.5 mW (scratch lock runs) against
+16 mW.
 
 Note that once the tail is set by start-up at the corner with the lowest
 loop gain, the half-range grows with Iinj and the tank's impedance and shrinks
 with the start-up margin, because a larger tail gives a larger amplitude at
 the other corners. The trade is taken against slow at code 0 and checked
-against fast at code 3, where the gain is highest and the amplitude largest.
+against fast at code 2, where the gain is highest and the amplitude largest.
 
 Risks
 -----
 
-- Neutralisation is exact only at one HBT corner. 2 fF keeps the tank's Q
-  between 3.6 and 4.8 over the corners in the tank bench, while 4 fF already
-  lifts it to 12 at fast. The tank bench runs at every corner, so an
-  over-neutralised tank shows there as a Q above the coil's own 9.
+- Neutralisation by a dummy junction follows the HBT's corner but not the
+  wiring between the two sides, which the drawn core adds. The tank bench runs
+  at every corner, so an over-neutralised tank shows there as a Q above the
+  first cut's range.
 - The series input coils have Q 3 at 20 GHz, so they raise the gate swing
   by less than their reactance suggests, and they move the input match.
-- The wider trim lowers Q at code 3 (switch loss), which is the code that fast
-  needs.
+- The wider trim lowers Q at the high codes (switch loss). Fast takes code 2,
+  where the gain to start is ample.
+- Slow starts late (about 4.2 ns after enable in scratch runs), so its start
+  depends on the faster bias.

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and a second review of the plan added cases S1 to S3.
+specification and the plan, a second review of the plan added cases S1 to S3, and
+the corner plan (see the corner plan) was reviewed the same way, which added C1 to C5.
 Each finding below gives the failing case, its severity, the fix taken into the
 plan or the design, and the test or run that covers it. Results are from the
 schematic, in the signoff run inside .ci/run on a clean clone of this version,
@@ -148,6 +149,48 @@ Findings
        count only when tagged extracted
      - not built yet: on the pending list under drawn_core; the lock bench tags
        its figures schematic today
+   * - C1
+     - the corner spread at one code is about 8 GHz (slow 60.4 GHz, fast about
+       68.5 GHz at code 0), not 6.3 GHz, so four codes 2.1 GHz apart leave fast
+       2.2 GHz off and need fL of 3.75 to 4.0 GHz
+     - blocks the specification
+     - trim step widened to about 2.9 GHz (2.6 and 3.7 um trim capacitors), tank
+       coils 90 pH to centre the codes, codes ranked against 62.5 GHz
+     - lock bench at every corner: the free-running frequency of each code and
+       the code taken (README results)
+   * - C2
+     - K of 0.4 gives fL of 2.9 GHz only at Q 4.5; at the plan's highest Q (4.8)
+       fL is 2.73 GHz
+     - costs margin
+     - injection raised further (C3) and the band checked by lock runs rather
+       than by the budget
+     - tank bench Q at every corner; locked_band at every corner
+   * - C3
+     - a gate coil of Q 3 with the 500 ohm bias resistor at the gate raises the
+       third harmonic far less than the coil's reactance suggests, and a faster
+       bias through a lower resistor damps it further
+     - blocks the specification
+     - vb_hg enters at the capacitor side of each gate coil, so the resistor sits
+       near 25 ohm and the coil carries the gate's DC; the generator stays at 120 um
+     - inject bench: Iinj 233 uA at typical against 168 uA with the resistor at
+       the gate (scratch deck); hg bench third harmonic 382 to 436 uA a side over
+       the corners (see the note on the gate coil damped by the bias resistor)
+   * - C4
+     - the smallest cap_cmim (about 2.1 fF) cannot follow the HBT's
+       base-collector capacitance over the corners (1.70 to 2.03 fF); at the
+       passive-against-transistor crossing the tank's Q would rise to about 5.3
+     - costs margin
+     - neutralisation by the base-collector junction of an unused npn13G2 of the
+       same size, which follows the HBT corner
+     - tank bench deck with the dummies at the four corners and at ss with bcs and
+       ff with wcs passives: Q 3.7 to 4.6 at code 0 (scratch runs); tank bench at
+       the crossings (make crossings)
+   * - C5
+     - with the gate coils the generator draws about 2.2 mA a side under drive,
+       so the change adds about 5 mW, not the plan's 1.5 mW
+     - cosmetic
+     - budget corrected in the corner plan; still under 16 mW
+     - power row of the lock bench at typical
 
 CI time
 -------

@@ -21,6 +21,14 @@ Attempts
    typical covers 19.5 to 20.5 GHz at trim code 0 with 1.0 degree of drift at most
    (lock bench, same run).
 
+3. Series coils of 550 pH between the input capacitors and the generator
+   gates, with vb_hg fed at the capacitor side of each coil, and an 18-finger
+   tail (about 1 mA) for the start at slow. The hg bench gives 382 to 436 uA of
+   third harmonic a side over the corners, and the inject bench K = 0.41 at
+   typical, 0.37 at slow, 0.54 at slow_cold and 0.36 at fast (signoff sim runs of
+   each bench at each corner during design, schematic). The locked band covers
+   the three inputs at every corner with one code each (see the README).
+
 Analysis
 --------
 The generator's gate swing is set by the 25 ohm source legs and is about
@@ -31,3 +39,8 @@ tail, a signoff sim run of the lock bench at typical during design locked 19.5
 and 20.0 GHz but not 20.5 GHz at code 1, and only 19.5 GHz at code 2. The next attempt is the plan's fallback, a series input coil that
 resonates the gates at 20 GHz and raises the gate swing, together with lower
 tank loading so that a smaller tail still starts at the slow corner.
+
+After the third attempt the row still misses at three corners. It stands on the
+pending list with its best figure, since the tail that the start at slow needs
+and the injection that the gate swing allows leave K near 0.4. The lock rows,
+which this ratio was budgeted for, are met without it.

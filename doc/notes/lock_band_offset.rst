@@ -23,3 +23,8 @@ it picks code 0, free-running at 61.88 GHz, which locks all three inputs (lock
 bench in the signoff run of .ci/run, schematic). The
 offset is a property of this design at typical. Whether it holds at the other
 corners is part of closing them.
+
+With the gate coils the generator draws about 2.2 mA a side under drive, and the
+offset grew to 2 to 2.5 GHz (a code free-running at 62.6 GHz at typical locked
+58.5 to 62.0 GHz of output but not 57.5 or 62.5 GHz, in scratch lock runs). The
+lock bench now ranks the codes against 62.5 GHz.

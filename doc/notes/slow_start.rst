@@ -18,7 +18,12 @@ longer makes up the loss. At slow_cold the tail has only about 0.1 V across it.
 
 Fix
 ---
-Not fixed yet. A larger tail starts the oscillator at slow_cold but narrows the
-locked band at typical (see the note on the injection ratio). The corner work
-needs less tank loading and a tail that stays saturated at 0.1 V, so that the
-start-up margin no longer costs K. The rows stay on the pending list.
+Two changes together start the oscillator at both slow corners. The buffer's
+feedback into the tank is neutralised (see the note on the buffer load coupled
+into the tank), which holds the loaded Q at slow near 4.6 at code 0 in place of
+3.0, and the tail has 18 fingers (about 1 mA), which the stronger injection now
+affords. Slow takes code 0, the code with the least switch loss. In a scratch
+run of the lock bench's free-running run at slow, code 0 started 4.2 ns after
+enable, and slow_cold's started 3.0 ns after it. Code 1 does not start at slow,
+which the code choice never asks of it. The start-up figures of the signoff run
+are in the README.
