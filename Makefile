@@ -4,11 +4,13 @@ LEAVES := tripler_hg tripler_cascode tripler_notch tripler_osc tripler_buf tripl
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/tripler.toml
 CORNER ?= typical
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := tripler_hg tripler_cascode tripler_osc tripler_bias
 
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all deps netlists test signoff check clean
+.PHONY: all deps netlists layout test signoff signoff-core check clean
 
 all: netlists
 
@@ -19,6 +21,21 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/xschem $<
 	@test -s $@
 
+# the drawn core; Magic leaves EXTBlock out of its GDS, so it is added afterwards
+layout: build/layout/tripler_core.gds build/tripler_core_lvs.spice
+
+build/layout/tripler_core.gds: layout/tripler_core.tcl layout/extblock.py
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tripler_core.tcl < /dev/null
+	@test -s $@
+	python3 layout/extblock.py $@
+
+# LVS schematic: the core over its leaves, without the wire-load estimates
+build/tripler_core_lvs.spice: spice/tripler_core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build
+	{ echo '* tripler_core for LVS'; sed '/ cparasitic /d' $(CORE_LEAVES:%=build/xschem/%.spice); \
+	  sed 1d spice/tripler_core.spice; } > $@
+
 deps:
 	python3 -m pip install -q -r requirements.txt
 
@@ -28,7 +45,10 @@ test: deps
 signoff: deps netlists
 	signoff run $(CONFIG)
 
-check: netlists test signoff
+signoff-core: deps netlists layout
+	signoff run signoff/tripler_core.toml
+
+check: netlists test signoff signoff-core
 
 sim-%: deps netlists
 	signoff sim $(CONFIG) $* --corner $(CORNER)
