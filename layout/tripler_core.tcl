@@ -119,8 +119,8 @@ proc mim {side x y} {
     place [device cap_cmim w $side l $side] $x $y
 }
 
-# TopMetal1 strap from a MIM top plate to a TopVia1 landing, then down to Metal3
-proc topplate {x1 y1 x2 y2} {
+# TopMetal1 strap from a MIM top plate to a TopVia1 landing, then down to Metal3 (or Metal4)
+proc topplate {x1 y1 x2 y2 {low 3}} {
     if {$x1 == $x2} {
         set ext [expr {$y2 > $y1 ? 0.82 : -0.82}]
         wire metal6 $x1 $y1 $x2 [expr {$y2 + $ext}] 1.64
@@ -130,7 +130,7 @@ proc topplate {x1 y1 x2 y2} {
     }
     rect metal5 [expr {$x2 - 0.6}] [expr {$y2 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
     rect via5 [expr {$x2 - 0.5}] [expr {$y2 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-    stack 3 5 $x2 $y2
+    stack $low 5 $x2 $y2
 }
 
 # substrate tie
@@ -185,6 +185,182 @@ proc pairrow {w l nf x y gap} {
     return $rows
 }
 
+
+
+# bias: a PMOS row over a channel of Metal4 tracks, one a net, over a mirrored NMOS row.
+# Each device brings its drain (Metal2 bar), source (Metal1 bar) and gate (Metal2) to
+# Metal3 stubs into the channel. PMOS stubs sit on even 0.6 um slots and NMOS stubs on odd
+# ones, so the two rows never meet; the slot at $reserved is kept for a wire from above.
+# The table follows build/xschem/tripler_bias.spice: name, type, drain, gate, source, w, l, ng.
+proc bias {x0 ytop reserved} {
+    global btrack bspan
+    set devices {
+        M2  p en_n en vdd 2 0.13 1        M4  p en_d en_n vdd 4 0.13 1
+        M6  p kick en_d vdd 8 0.13 2      M8  p hold_d en_n vdd 1 1 1
+        M10 p hold hold_d vdd 1 1 1       M12 p hold_n hold vdd 1 0.13 1
+        M17 p diode_sw vss vdd 4 0.13 1   M18 p pmirror pmirror diode_sw 10 0.25 2
+        M20 p pmirror hold_n pmirror_kick 2 0.13 1
+        M21 p pmirror_kick hold vdd 0.5 0.13 1
+        M22 p osc_sw en_n vdd 8 0.13 2    M23 p vb_osc pmirror osc_sw 18 0.25 4
+        M26 p buf_sw en_n vdd 8 0.13 2    M27 p vb_buf pmirror buf_sw 18 0.25 4
+        M34 p amp_mirror amp_mirror vdd 4 0.13 2
+        M35 p amp_out amp_mirror vdd 4 0.13 2
+        M36 p amp_out en_d vdd 4 0.13 1   M38 p amp_out hold_n amp_kick 2 0.13 1
+        M39 p amp_kick hold vdd 0.5 0.13 1
+        M40 p vb_hg amp_out vdd 12 0.13 6
+        M1  n en_n en vss 1 0.13 1        M3  n en_d en_n vss 2 0.13 1
+        M5  n kick en_d vss 4 0.13 1      M7  n hold_d en_n vss 0.5 1 1
+        M9  n hold hold_d vss 0.5 1 1     M11 n hold_n hold vss 0.5 0.13 1
+        M13 n ibias ibias vss 10 0.5 2    M14 n mirror_sw ibias vss 5 0.5 1
+        M15 n pmirror en_d mirror_sw 4 0.13 1
+        M16 n pmirror ibias vss 0.3 1 1
+        M19 n pmirror hold pmirror_kick 2 0.13 1
+        M24 n vb_osc vb_osc vss 10 0.5 2  M25 n vb_osc en_n vss 2 0.13 1
+        M28 n vb_buf vb_buf vss 10 0.5 2  M29 n vb_buf en_n vss 2 0.13 1
+        M30 n amp_d1 vb_hg vss 24 0.13 6  M31 n amp_d2 ibias vss 1.8 0.5 1
+        M32 n amp_mirror en_d amp_d1 4 0.13 1
+        M33 n amp_out en_d amp_d2 4 0.13 1
+        M37 n amp_out hold amp_kick 2 0.13 1
+        M41 n sink_sw ibias vss 5.4 0.5 3 M42 n vb_hg en_d sink_sw 12 0.13 3
+        M43 n vb_hg en_n vss 2 0.13 1
+    }
+    set capacitors {pmirror_kick kick 6 amp_kick kick 10 miller amp_out 3.5}
+    set nets {vdd en en_n en_d pmirror_kick amp_kick miller kick amp_out hold_d hold hold_n
+              ibias mirror_sw pmirror diode_sw osc_sw buf_sw vb_buf amp_mirror amp_d1 amp_d2
+              sink_sw vb_hg vb_osc vss}
+
+    # y of the poly edge that faces the channel, for each row
+    set prow [expr {$ytop - 8.0}]
+    set pitch 0.7
+    set i 0
+    foreach net $nets {
+        set btrack($net) [expr {$prow - 1.6 - $i * $pitch}]
+        set bspan($net) {}
+        incr i
+    }
+    set nrow [expr {$prow - 1.6 - $i * $pitch - 1.0}]
+    set right $x0
+
+    foreach {kind dir edge parity} [list p -1 $prow 0 n 1 $nrow 1] {
+        set tieslot [expr {$x0 + $parity * 0.6}]
+        set slot [expr {$parity * 0.6 + 1.2}]
+        foreach {name type drain gate source w l nf} $devices {
+            if {$type ne $kind} continue
+            set pitchf [expr {$l + 0.38}]
+            set half [expr {$nf / 2.0 * $pitchf}]
+            set wf [expr {double($w) / $nf}]
+            while {abs($x0 + $slot - $reserved) < 0.7} { set slot [expr {$slot + 1.2}] }
+            set xd [expr {$x0 + $slot}]
+            set x [expr {$xd + 0.6 + $half}]
+            set yc [expr {$edge - $dir * ($wf / 2.0 + 0.275)}]
+            set cell [device sg13_lv_${kind}mos w $wf l $l nf $nf m 1 conn_gates 1 topc 1 botc 0 \
+                          viadrn 0 viasrc 0]
+            place $cell $x $yc [expr {$dir > 0 ? "v" : "0"}]
+            set ygate [expr {$yc - $dir * ($wf / 2.0 + 0.125)}]
+            set ydrain [expr {$edge + $dir * 0.5}]
+            set ysource [expr {$edge + $dir * 1.2}]
+            set mid [expr {$yc + $dir * 0.095}]
+
+            # gate slot near the middle, source slot past the last strip
+            set slot [expr {$slot + 1.2 * max(1, round(($x - $xd) / 1.2))}]
+            while {abs($x0 + $slot - $reserved) < 0.7} { set slot [expr {$slot + 1.2}] }
+            set xg [expr {$x0 + $slot}]
+            set slot [expr {$slot + 1.2 * max(1, ceil(($x + $half + 0.55 - $xg) / 1.2))}]
+            while {abs($x0 + $slot - $reserved) < 0.7} { set slot [expr {$slot + 1.2}] }
+            set xs [expr {$x0 + $slot}]
+            set slot [expr {$slot + 1.2}]
+
+            # strips out to their bars
+            for {set k 0} {$k <= $nf} {incr k} {
+                set sx [expr {$x + ($k - $nf / 2.0) * $pitchf}]
+                if {$k % 2 == 0} {
+                    wire metal1 $sx $mid $sx $ydrain 0.2
+                    rect metal1 [expr {$sx - 0.15}] [expr {$ydrain - 0.18}] [expr {$sx + 0.15}] [expr {$ydrain + 0.18}]
+                    rect via1 [expr {$sx - 0.1}] [expr {$ydrain - 0.1}] [expr {$sx + 0.1}] [expr {$ydrain + 0.1}]
+                } else {
+                    wire metal1 $sx $mid $sx $ysource 0.2
+                }
+            }
+            wire metal2 [expr {$xd - 0.15}] $ydrain [expr {$x + $half + 0.15}] $ydrain 0.3
+            wire metal1 [expr {$x - $half + $pitchf - 0.1}] $ysource [expr {$xs + 0.15}] $ysource 0.3
+            wire metal2 [expr {min($x - $half, $xg) - 0.2}] $ygate [expr {max($x + $half, $xg) + 0.2}] $ygate 0.3
+
+            # stubs into the channel
+            rect via2 [expr {$xd - 0.13}] [expr {$ydrain - 0.13}] [expr {$xd + 0.13}] [expr {$ydrain + 0.13}]
+            rect via1 [expr {$xs - 0.1}] [expr {$ysource - 0.1}] [expr {$xs + 0.1}] [expr {$ysource + 0.1}]
+            rect metal2 [expr {$xs - 0.2}] [expr {$ysource - 0.2}] [expr {$xs + 0.2}] [expr {$ysource + 0.2}]
+            rect via2 [expr {$xs - 0.13}] [expr {$ysource - 0.13}] [expr {$xs + 0.13}] [expr {$ysource + 0.13}]
+            rect via2 [expr {$xg - 0.13}] [expr {$ygate - 0.1}] [expr {$xg + 0.13}] [expr {$ygate + 0.1}]
+            foreach {sx sy net} [list $xd $ydrain $drain $xg $ygate $gate $xs $ysource $source] {
+                set ty $btrack($net)
+                rect via3 [expr {$sx - 0.13}] [expr {$ty - 0.13}] [expr {$sx + 0.13}] [expr {$ty + 0.13}]
+                wire metal3 $sx [expr {$sy - $dir * 0.2}] $sx [expr {$ty + $dir * 0.2}]
+                lappend bspan($net) $sx
+            }
+        }
+        set last [expr {$x0 + $slot}]
+        set right [expr {max($right, $last)}]
+
+        # well ties along the outer edge of each row, joined to their tracks at the left
+        if {$kind eq "p"} {
+            set yt [expr {$prow + 6.5}]
+            set net vdd
+            rect nwell [expr {$tieslot - 1.0}] [expr {$prow - 0.4}] [expr {$last + 0.5}] [expr {$yt + 0.9}]
+            rect nsd [expr {$tieslot - 0.5}] [expr {$yt - 0.5}] $last [expr {$yt + 0.5}]
+            rect nsc [expr {$tieslot - 0.43}] [expr {$yt - 0.2}] [expr {$last - 0.07}] [expr {$yt + 0.2}]
+            rect metal1 [expr {$tieslot - 0.48}] [expr {$yt - 0.25}] [expr {$last - 0.02}] [expr {$yt + 0.25}]
+        } else {
+            set yt [expr {$nrow - 6.4}]
+            set net vss
+            ptap [expr {$tieslot - 0.5}] [expr {$yt - 0.2}] $last [expr {$yt + 0.2}]
+        }
+        stack 1 2 $tieslot $yt
+        rect via2 [expr {$tieslot - 0.13}] [expr {$yt - 0.13}] [expr {$tieslot + 0.13}] [expr {$yt + 0.13}]
+        rect via3 [expr {$tieslot - 0.13}] [expr {$btrack($net) - 0.13}] [expr {$tieslot + 0.13}] [expr {$btrack($net) + 0.13}]
+        wire metal3 $tieslot [expr {$yt - $dir * 0.2}] $tieslot [expr {$btrack($net) + $dir * 0.2}]
+        lappend bspan($net) $tieslot
+        set btrack(tie_$kind) $yt
+    }
+
+    # capacitors over the channel: each bottom plate drops onto its track through Via4
+    set xc [expr {$x0 + 30.0}]
+    foreach {top bottom side} $capacitors {
+        set plate [expr {$side / 2.0 + 0.6}]
+        set xc [expr {$xc + $plate}]
+        set yc [expr {$btrack($top) - $side / 2.0 - 1.5}]
+        mim $side $xc $yc
+        set xv [expr {$xc - $plate + 0.3}]
+        rect via4 [expr {$xv - 0.13}] [expr {$btrack($bottom) - 0.13}] [expr {$xv + 0.13}] [expr {$btrack($bottom) + 0.13}]
+        lappend bspan($bottom) $xv
+        topplate $xc $yc $xc $btrack($top) 4
+        lappend bspan($top) $xc
+        set xc [expr {$xc + $plate + 0.8}]
+    }
+
+    # miller resistor, upright across the channel
+    set xr [expr {max($xc, $right) + 1.0}]
+    lassign [rppd 0.5 22 $xr [expr {($btrack(vdd) + $btrack(vss)) / 2.0}]] top bottom
+    headvia $xr $top
+    wire metal3 $xr $top $xr [expr {$btrack(miller) - 0.2}]
+    rect via3 [expr {$xr - 0.13}] [expr {$btrack(miller) - 0.13}] [expr {$xr + 0.13}] [expr {$btrack(miller) + 0.13}]
+    wire metal2 $xr $bottom [expr {$xr + 1.05}] $bottom 0.5
+    headvia [expr {$xr + 0.8}] $bottom
+    wire metal3 [expr {$xr + 0.8}] $bottom [expr {$xr + 0.8}] [expr {$btrack(vb_hg) + 0.2}]
+    rect via3 [expr {$xr + 0.67}] [expr {$btrack(vb_hg) - 0.13}] [expr {$xr + 0.93}] [expr {$btrack(vb_hg) + 0.13}]
+    lappend bspan(miller) $xr
+    lappend bspan(vb_hg) [expr {$xr + 0.8}]
+    set btrack(right) [expr {$xr + 1.5}]
+}
+
+# Metal4 track of each bias net, over the stubs it serves
+proc biastracks {} {
+    global btrack bspan
+    foreach net [array names bspan] {
+        if {[llength $bspan($net)] == 0} continue
+        set xs [lsort -real $bspan($net)]
+        wire metal4 [expr {[lindex $xs 0] - 0.2}] $btrack($net) [expr {[lindex $xs end] + 0.2}] $btrack($net) 0.4
+    }
+}
 
 set track(gp) 6.2; set track(gn) 7.0; set track(xp) 7.8; set track(xn) 8.6
 set track(gcp) 15.0; set track(gcn) 15.8; set track(tp) 16.6; set track(tn) 17.4
@@ -297,7 +473,32 @@ foreach s {-1 1} {
     pin in$side metal6 [expr {$s * 15 - 1}] -19 [expr {$s * 15 + 1}] -17
     pin c$side metal5 [expr {$s * 15 - 1}] -5.2 [expr {$s * 15 + 1}] -4.7
 }
-wire metal2 $edge -1.89 1.33 -1.89 0.37
+wire metal2 -1.33 -1.89 1.33 -1.89 0.37
+
+# bias under the input capacitors, with vb_hg rising between them
+bias -31.0 -32.0 0.0
+rect via2 -0.13 -2.02 0.13 -1.76
+wire metal3 0 -1.6 0 [expr {$btrack(vb_hg) - 0.2}]
+rect via3 -0.13 [expr {$btrack(vb_hg) - 0.13}] 0.13 [expr {$btrack(vb_hg) + 0.13}]
+lappend bspan(vb_hg) 0.0
+
+# vb_osc up the left side, vss and vdd joined to the core's rails
+foreach {net x} {vb_osc -34.0 vss -32.5} {
+    rect via3 [expr {$x - 0.13}] [expr {$btrack($net) - 0.13}] [expr {$x + 0.13}] [expr {$btrack($net) + 0.13}]
+    lappend bspan($net) $x
+}
+wire metal3 -34.0 [expr {$btrack(vb_osc) - 0.2}] -34.0 $track(vb_osc)
+wire metal3 -34.15 $track(vb_osc) $edge $track(vb_osc) 0.5
+rect via2 -32.63 -0.13 -32.37 0.13
+wire metal3 -32.5 0.2 -32.5 [expr {$btrack(vss) - 0.2}]
+wire metal2 -35.0 $btrack(tie_p) -35.0 38.8 0.4
+wire metal2 -35.2 38.6 $edge 38.6 0.4
+wire metal2 -35.0 $btrack(tie_p) -31.0 $btrack(tie_p) 0.4
+foreach net {ibias en vb_buf} {
+    set x [lindex [lsort -real $bspan($net)] 0]
+    pin $net metal4 [expr {$x - 0.2}] [expr {$btrack($net) - 0.2}] [expr {$x + 0.6}] [expr {$btrack($net) + 0.2}]
+}
+biastracks
 
 # ports
 foreach net {gp gn xp xn tp tn} { pin $net metal3 19.9 [expr {$track($net)-0.25}] 20.9 [expr {$track($net)+0.25}] }
@@ -305,8 +506,6 @@ pin vss metal1 $edge -0.2 [expr {$edge + 1}] 0.2
 pin trim0 metal3 $edge [expr {$track(trim0)-0.25}] [expr {$edge + 1}] [expr {$track(trim0)+0.25}]
 pin trim1 metal3 $edge [expr {$track(trim1)-0.25}] [expr {$edge + 1}] [expr {$track(trim1)+0.25}]
 pin vdd metal2 $edge 38.4 [expr {$edge + 1}] 38.8
-pin vb_osc metal3 $edge [expr {$track(vb_osc)-0.25}] [expr {$edge + 1}] [expr {$track(vb_osc)+0.25}]
-pin vb_hg metal2 $edge -2.06 [expr {$edge + 1}] -1.72
 
 # outputs
 select top cell
