@@ -1,5 +1,4 @@
-# tripler_core layout: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/tripler_core.tcl
-# every coordinate is in um, with the symmetry axis of the differential core at x = 0
+# run by make layout; coordinates in um, with the core's symmetry axis at x = 0
 
 set out [file normalize build/layout]
 file mkdir $out
@@ -32,9 +31,7 @@ proc stack {low high x y {size 0.3}} {
     set h [expr {$size / 2.0}]
     set m [expr {$h + 0.1}]
     for {set level $low} {$level < $high} {incr level} {
-        if {$level > 1 || $low == 1} {
-            rect metal$level [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
-        }
+        rect metal$level [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
         rect metal[expr {$level + 1}] [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
         rect via$level [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     }
@@ -93,9 +90,7 @@ proc mos {kind w l nf x y {flip 0}} {
     rect metal3 $left $slow $right $shigh
     return [dict create drains $drains sources $sources \
                 drain [expr {($dlow + $dhigh) / 2.0}] source [expr {($slow + $shigh) / 2.0}] \
-                gate [expr {$y + $w / 2.0 + 0.125}] \
-                top [expr {$y + $w / 2.0 + 0.375}] bottom [expr {$mid - $w / 2.0 - 0.18}] \
-                left $left right $right]
+                gate [expr {$y + $w / 2.0 + 0.125}] left $left right $right]
 }
 
 # rppd without guard ring, upright; returns the y of its upper and lower heads
@@ -148,14 +143,10 @@ proc stub {x from to {start via3}} {
     wire metal4 $x [expr {$from - $ext}] $x [expr {$to + $ext}] 0.26
 }
 
-# from the gate row of a MOS up to Metal3
-proc gatevia {x ygate} {
+# from the gate row of a MOS up to a Metal3 track
+proc gatestub {x ygate to} {
     rect via2 [expr {$x - 0.15}] [expr {$ygate - 0.1}] [expr {$x + 0.15}] [expr {$ygate + 0.1}]
     rect metal3 [expr {$x - 0.3}] [expr {$ygate - 0.15}] [expr {$x + 0.3}] [expr {$ygate + 0.15}]
-}
-
-proc gatestub {x ygate to} {
-    gatevia $x $ygate
     rect via3 [expr {$x - 0.13}] [expr {$ygate - 0.1}] [expr {$x + 0.13}] [expr {$ygate + 0.1}]
     rect via3 [expr {$x - 0.13}] [expr {$to - 0.13}] [expr {$x + 0.13}] [expr {$to + 0.13}]
     wire metal4 $x [expr {$ygate - 0.2}] $x [expr {$to + 0.23}] 0.26
@@ -185,12 +176,9 @@ proc pairrow {w l nf x y gap} {
     return $rows
 }
 
-
-
 # bias: a PMOS row over a channel of Metal4 tracks, one a net, over a mirrored NMOS row.
-# Each device brings its drain (Metal2 bar), source (Metal1 bar) and gate (Metal2) to
-# Metal3 stubs into the channel. PMOS stubs sit on even 0.6 um slots and NMOS stubs on odd
-# ones, so the two rows never meet; the slot at $reserved is kept for a wire from above.
+# PMOS stubs sit on even 0.6 um slots and NMOS stubs on odd ones, so stubs from the two
+# rows never meet; the slot at $reserved is left free for a wire from above.
 # The table follows build/xschem/tripler_bias.spice: name, type, drain, gate, source, w, l, ng.
 proc bias {x0 ytop reserved} {
     global btrack bspan
@@ -512,6 +500,7 @@ select top cell
 set size [box size]
 puts "tripler_core: [lindex $size 0] x [lindex $size 1] um"
 cd $out
+catch {cellname delete (UNNAMED)}
 writeall force
 gds write tripler_core.gds
 quit -noprompt

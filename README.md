@@ -65,11 +65,25 @@ make sim-lock          # the whole IP at the typical corner: code choice and the
 bash .ci/run           # installs the packages, builds the netlists, runs pytest and signoff
 ```
 
-`make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package.
+`make layout` draws the core in Magic and writes build/layout/tripler_core.mag and .gds, with the LVS schematic build/tripler_core_lvs.spice. `make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package.
 
 ## Sign-off
 
 The project needs signoff, the sign-off tool installed on these machines. `signoff run signoff/tripler.toml` runs every bench at every corner and holds each figure to the specification's rows (signoff/tripler.limits.toml, a locked copy) and to the project's own rows (signoff/tripler.toml). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which lists each open row with its reason and best figure, and each part not built yet.
+
+## Layout
+
+layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic device generators and the kit's npn13G2 cell. The generator and cascode pairs are each split into two halves on a common centroid (A B B A) about the core's vertical axis, and the oscillator pair, its tail and the trim switches, capacitors and resistors are mirrored about the same axis. The differential nets run as adjacent Metal3 tracks across the core. The bias sits under the input capacitors as a PMOS row and a mirrored NMOS row around a channel with one Metal4 track a net. Its device table follows build/xschem/tripler_bias.spice and must be redrawn when that netlist changes. Magic writes rppd without EXTBlock, so layout/extblock.py adds it to the GDS.
+
+`signoff run signoff/tripler_core.toml` checks the drawn core alone: the kit's DRC deck, LVS against the leaf netlists without the cparasitic wire-load estimates, and the tank_current row on the extracted netlist at the four corners. Its planted fault (tests/faults/hbt_base_own_side.patch) draws each HBT's base to its own collector's track and is caught by LVS. doc/plots/layout_plot.py writes doc/plots/tripler_core_layout.png.
+
+| figure | value |
+|---|---|
+| size | 105.25 um x 106.27 um |
+| DRC (kit's KLayout deck) | no violation |
+| LVS | 74 devices and 17 ports match |
+| wiring capacitance | 568.8 fF |
+| dc current into tp and tn, en high, no input | 0.810 mA (slow_cold) to 1.225 mA (fast), limit 0.6 to 1.6 mA |
 
 ## Benches
 
