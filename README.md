@@ -2,30 +2,30 @@
 
 riser-tripler is a 60 GHz injection-locked frequency tripler IP in IHP SG13G2 for a short-range 60 GHz link chip. It takes the synthesizer's differential 20 GHz signal and delivers a 60 GHz output locked to three times the input. A class-C NMOS pair generates the third harmonic, a capacitively cross-coupled cascode rejects the even harmonics, and a differential notch across the generator drains removes the fundamental before the current is injected into an HBT cross-coupled oscillator. A tuned common-emitter buffer drives the next stage.
 
-This version is a first cut on schematic transistors. It locks over the whole 19.5 to 20.5 GHz input band at the typical corner. The other corners, the layout, the real-number model and the control logic are open, and signoff/pending lists each open row with its best figure.
+This version holds lock over the whole 19.5 to 20.5 GHz input band at the four corners of the specification, with one trim code per corner, on schematic transistors. The core is drawn and passes DRC and LVS on its own, but the binding rows are not yet judged on the extracted core, whose wiring lowers the tank's frequency (see signoff/pending). The real-number model and the control logic are open, and signoff/pending lists each open row with its best figure.
 
 ## Block diagram
 
 ```
  inp ──Cin──┐                      ┌───────────── vdd ─────────────┐
-            │ tripler_hg    x   tripler_cascode      Lt (coil, Q 9)
+            │ Lg (gate coil)  x   tripler_cascode    Lt (coil, Q 9)
  inn ──Cin──┤ M3,M4 ────────┼────── M5,M6 ──────── tp,tn ── tripler_osc Q1,Q2 + 2-bit trim
             │               │                        │
-            │   tripler_notch across xp-xn:          tripler_buf Q7,Q8 ── outp,outn (Lb, 50 fF a side)
+            │   tripler_notch across xp-xn:          tripler_buf Q7,Q8, neutralised ── outp,outn (Lb, 50 fF a side)
             │   Cg, Lp ‖ Cp, Cg
  ibias ── tripler_bias ── vb_hg, vb_osc, vb_buf          en, trim1, trim0 (static CMOS)
 ```
 
 | block | file | content |
 |---|---|---|
-| tripler_hg | xschem/tripler_hg.sch | class-C pair (120 um each), 1 pF input capacitors, 500 ohm gate resistors |
+| tripler_hg | xschem/tripler_hg.sch | class-C pair (120 um each), 1 pF input capacitors, 500 ohm bias resistors at the low end of the gate coils |
 | tripler_cascode | xschem/tripler_cascode.sch | common-gate pair (40 um), gates to vdd through 1.2 kohm, 190 fF cross-coupling |
 | tripler_notch | xschem/tripler_notch.sch | 1.6 pF a leg and 14 fF; Lp (66 pH) is at the top level |
-| tripler_osc | xschem/tripler_osc.sch | npn13G2 pair, 12-finger tail, 2-bit cap_cmim trim with NMOS switches |
-| tripler_buf | xschem/tripler_buf.sch | npn13G2 common-emitter pair, 12-finger tail |
+| tripler_osc | xschem/tripler_osc.sch | npn13G2 pair, 18-finger tail (about 1 mA), 2-bit cap_cmim trim (about 2.9 GHz a step at typical) with NMOS switches |
+| tripler_buf | xschem/tripler_buf.sch | npn13G2 common-emitter pair, 16-finger tail, neutralised by the base-collector junctions of two unused npn13G2 |
 | tripler_bias | xschem/tripler_bias.sch | mirrors from ibias, a threshold-tracking driver for vb_hg, enable |
 | tripler_core | spice/tripler_core.spice | generator, cascode, oscillator and bias (the part to be drawn) |
-| tripler | spice/tripler.spice | the whole IP: core, notch, buffer and the five coils |
+| tripler | spice/tripler.spice | the whole IP: core, notch, buffer and the seven coils (gate coils 550 pH, tank coils 90 pH) |
 | coil | models/coil.spice | inductor with the series resistance for Q = 9 at 60 GHz |
 
 ## Ports
@@ -41,21 +41,26 @@ This version is a first cut on schematic transistors. It locks over the whole 19
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet). The lock bench's figures come from the `signoff run signoff/tripler.toml` inside `.ci/run` on a clean clone made before the bench withheld figures, and the cells that read none are those it now withholds. The typical and slow corners were run again with the withholding, and their other figures did not change. The mismatch rows come from `signoff sim signoff/tripler.toml mismatch --samples 20` at trim code 0. The lock bench picks the trim code at each corner from four free-running runs and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
+Every figure below comes from the schematic, in `signoff run signoff/tripler.toml` on this version (SIGNOFF FAIL only through the rows and parts on signoff/pending, 17.4 minutes of wall time on 8 cores shared with other work). The lock bench picks the trim code at each corner from four free-running runs, the code whose free-running frequency lies nearest 62.5 GHz, and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
 
 | row | limit | typical | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
-| drift at 20.0 GHz (deg) | at most 10 | 0.58 | none | none | 317.36 | typical met; corners open |
-| worst drift of the band (deg) | at most 10 | 1.00 | none | none | 993.27 | typical met; corners open |
-| HRR1 (dBc) | at least 25 | 63.87 | 53.11 | 52.40 | none | fast open |
-| HRR2, worst of 20 mismatch samples (dBc) | at least 30 | 48.19 | | | | met |
-| drift at 20.0 GHz, worst of 20 mismatch samples (deg) | at most 10 | 0.76 | | | | met |
-| differential output (mVpp) | at least 300 | 459.2 | 107.2 | 272.0 | none | corners open |
-| enable to started and locked (ns) | at most 5 | 2.182 | none | none | none | typical met; corners open |
-| core, buffer and bias power (mW) | at most 16 | 4.05 | | | | met |
-| highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 0.893 | met |
+| trim code taken | | 1 | 0 | 0 | 2 | |
+| free-running frequency at that code (GHz) | | 62.58 | 61.25 | 63.22 | 63.00 | |
+| drift at 20.0 GHz (deg) | at most 10 | 0.84 | 0.81 | 2.14 | 0.92 | met |
+| worst drift of the band (deg) | at most 10 | 0.94 | 1.50 | 2.14 | 2.00 | met |
+| HRR1 (dBc) | at least 25 | 53.14 | 60.09 | 44.20 | 50.16 | met |
+| HRR2, worst of 20 mismatch samples (dBc) | at least 30 | 37.82 | | | | met |
+| drift at 20.0 GHz, worst of 20 mismatch samples (deg) | at most 10 | 1.10 | | | | met |
+| differential output, lowest of the three inputs (mVpp) | at least 300 | 790.0 | 362.6 | 391.6 | 747.6 | met |
+| enable to started and locked (ns) | at most 5 | 1.899 | 4.227 | 3.610 | 1.570 | met |
+| core, buffer and bias power (mW) | at most 16 | 7.731 | | | | met |
+| highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 1.002 | met |
+| highest HBT base-collector forward voltage (V) | at most 0.5 | 0.340 | 0.223 | 0.262 | 0.491 | met |
+| vb_hg settled after enable (ns) | at most 1 | 2.947 | 4.597 | 3.947 | 2.097 | open |
+| injection ratio K (inject bench) | 0.5 to 0.9 | 0.41 | 0.37 | 0.54 | 0.36 | open |
 
-The lock bench gives no drift or lock time at a code whose free-running run did not start, and no HRR or output swing from a run that is not locked (drift not under 10 deg), so each such cell reads none and its row fails. At slow and slow_cold the oscillator does not start, and the output there is the injected harmonic alone, which reads as locked (0.98 deg at slow). At fast no code locks. The mismatch samples run at the trim code that the lock bench picks at typical (code 0), which the trim_typical row holds. The doc/notes folder has a note on each design failure met so far, with its cause and fix.
+The codes span about 8 GHz at one corner, and the free-running frequency at one code spreads by about as much between slow and fast, because every capacitance of the tank moves with the corner while the coils do not. Under drive the locked band sits 2 to 2.5 GHz below the free-running frequency. At slow only code 0 starts, and it starts late (4.2 ns after enable), mostly because the bias settles late there. The corner plan works these figures through Adler's relation, and the corner crossings document gives the runs at the crossings of the ranges.
 
 ## Running it
 
@@ -106,5 +111,7 @@ tripler/ reads ngspice raw files and computes the harmonic levels and HRR of eac
 ## Documents
 
 - doc/design_review.rst: the findings of the design review and the run that covers each.
+- doc/corner_plan.rst: the corner plan, worked through Adler's relation.
+- doc/corner_crossings.rst: each block's bench at the crossings of the ranges (make crossings), misses included.
 - doc/datasheet.rst: the device choices and the figures of this version.
 - doc/notes/: one note for each design failure, with its cause and fix.
