@@ -10,7 +10,7 @@ CORE_LEAVES := tripler_hg tripler_cascode tripler_osc tripler_bias
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all deps netlists layout test signoff signoff-core check crossings clean
+.PHONY: all deps netlists layout wiring test signoff signoff-core check crossings clean
 
 all: netlists
 
@@ -35,6 +35,11 @@ build/tripler_core_lvs.spice: spice/tripler_core.spice $(CORE_LEAVES:%=build/xsc
 	@mkdir -p build
 	{ echo '* tripler_core for LVS'; sed '/ cparasitic /d' $(CORE_LEAVES:%=build/xschem/%.spice); \
 	  sed 1d spice/tripler_core.spice; } > $@
+
+# wiring capacitance of the extracted core, each p net beside its n twin
+wiring: layout
+	signoff extract signoff/tripler_core.toml tripler_core
+	python3 layout/wiring_report.py
 
 deps:
 	python3 -m pip install -q -r requirements.txt

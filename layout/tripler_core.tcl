@@ -60,14 +60,24 @@ proc place {cell x y {orient 0}} {
 }
 
 # multi-finger MOS: drain vias in the upper part of each strip and source
-# vias in the lower part, so a Metal3 bar can gather each of them
-proc mos {kind w l nf x y {flip 0}} {
-    set cell [device $kind w $w l $l nf $nf m 1 conn_gates 1 topc 1 botc 0 \
-                  viadrn -40 viasrc +40]
-    place $cell $x $y [expr {$flip ? "h" : "0"}]
+# vias in the lower part, so a Metal3 bar can gather each of them. With
+# under set, the gate row lies below the device instead of above it.
+proc mos {kind w l nf x y {flip 0} {under 0}} {
+    if {$under} {
+        set cell [device $kind w $w l $l nf $nf m 1 conn_gates 1 topc 1 botc 0 \
+                      viadrn +40 viasrc -40]
+        place $cell $x $y [expr {$flip ? "180" : "v"}]
+        set mid [expr {$y + 0.095}]
+        set gate [expr {$y - $w / 2.0 - 0.125}]
+    } else {
+        set cell [device $kind w $w l $l nf $nf m 1 conn_gates 1 topc 1 botc 0 \
+                      viadrn -40 viasrc +40]
+        place $cell $x $y [expr {$flip ? "h" : "0"}]
+        set mid [expr {$y - 0.095}]
+        set gate [expr {$y + $w / 2.0 + 0.125}]
+    }
     set pitch [expr {$l + 0.38}]
     set sign [expr {$flip ? -1 : 1}]
-    set mid [expr {$y - 0.095}]
     set dlow [expr {$mid + 0.35}]
     set dhigh [expr {$mid + 0.35 * $w}]
     set slow [expr {$mid - 0.35 * $w}]
@@ -90,7 +100,7 @@ proc mos {kind w l nf x y {flip 0}} {
     rect metal3 $left $slow $right $shigh
     return [dict create drains $drains sources $sources \
                 drain [expr {($dlow + $dhigh) / 2.0}] source [expr {($slow + $shigh) / 2.0}] \
-                gate [expr {$y + $w / 2.0 + 0.125}] left $left right $right]
+                gate $gate left $left right $right]
 }
 
 # rppd without guard ring, upright; returns the y of its upper and lower heads
@@ -136,20 +146,22 @@ proc ptap {x1 y1 x2 y2} {
 
 # vertical Metal4 stub between two horizontal Metal3 pieces, which cover its vias;
 # from a Metal5 plate instead, it starts on Via4
-proc stub {x from to {start via3}} {
+proc stub {x from to {start via3} {width 0.26}} {
     set ext [expr {$to > $from ? 0.23 : -0.23}]
-    rect $start [expr {$x - 0.13}] [expr {$from - 0.13}] [expr {$x + 0.13}] [expr {$from + 0.13}]
-    rect via3 [expr {$x - 0.13}] [expr {$to - 0.13}] [expr {$x + 0.13}] [expr {$to + 0.13}]
-    wire metal4 $x [expr {$from - $ext}] $x [expr {$to + $ext}] 0.26
+    set h [expr {$width / 2.0}]
+    rect $start [expr {$x - $h}] [expr {$from - 0.13}] [expr {$x + $h}] [expr {$from + 0.13}]
+    rect via3 [expr {$x - $h}] [expr {$to - 0.13}] [expr {$x + $h}] [expr {$to + 0.13}]
+    wire metal4 $x [expr {$from - $ext}] $x [expr {$to + $ext}] $width
 }
 
-# from the gate row of a MOS up to a Metal3 track
+# from the gate row of a MOS up or down to a Metal3 track
 proc gatestub {x ygate to} {
+    set dir [expr {$to > $ygate ? 1 : -1}]
     rect via2 [expr {$x - 0.15}] [expr {$ygate - 0.1}] [expr {$x + 0.15}] [expr {$ygate + 0.1}]
     rect metal3 [expr {$x - 0.3}] [expr {$ygate - 0.15}] [expr {$x + 0.3}] [expr {$ygate + 0.15}]
     rect via3 [expr {$x - 0.13}] [expr {$ygate - 0.1}] [expr {$x + 0.13}] [expr {$ygate + 0.1}]
     rect via3 [expr {$x - 0.13}] [expr {$to - 0.13}] [expr {$x + 0.13}] [expr {$to + 0.13}]
-    wire metal4 $x [expr {$ygate - 0.2}] $x [expr {$to + 0.23}] 0.26
+    wire metal4 $x [expr {$ygate - $dir * 0.2}] $x [expr {$to + $dir * 0.23}] 0.26
 }
 
 # substrate tie row on Metal1, with Metal3 legs up to the source bars above it
@@ -163,16 +175,16 @@ proc ptaprow {x1 x2 y legs top} {
 }
 
 # common-centroid pair A B B A on one row: A is the left device of the pair
-proc pairrow {w l nf x y gap} {
+proc pairrow {w l nf x y gap {under 0}} {
     set pitch [expr {$l + 0.38}]
     set width [expr {$nf * $pitch + 0.3}]
     set inner [expr {($width + $gap) / 2.0}]
     set outer [expr {$inner + $width + $gap}]
     set rows {}
-    lappend rows a [mos sg13_lv_nmos $w $l $nf [expr {$x - $outer}] $y 0]
-    lappend rows b [mos sg13_lv_nmos $w $l $nf [expr {$x - $inner}] $y 1]
-    lappend rows bm [mos sg13_lv_nmos $w $l $nf [expr {$x + $inner}] $y 0]
-    lappend rows am [mos sg13_lv_nmos $w $l $nf [expr {$x + $outer}] $y 1]
+    lappend rows a [mos sg13_lv_nmos $w $l $nf [expr {$x - $outer}] $y 0 $under]
+    lappend rows b [mos sg13_lv_nmos $w $l $nf [expr {$x - $inner}] $y 1 $under]
+    lappend rows bm [mos sg13_lv_nmos $w $l $nf [expr {$x + $inner}] $y 0 $under]
+    lappend rows am [mos sg13_lv_nmos $w $l $nf [expr {$x + $outer}] $y 1 $under]
     return $rows
 }
 
@@ -350,8 +362,15 @@ proc biastracks {} {
     }
 }
 
-set track(gp) 6.2; set track(gn) 7.0; set track(xp) 7.8; set track(xn) 8.6
-set track(gcp) 15.0; set track(gcn) 15.8; set track(tp) 16.6; set track(tn) 17.4
+# channel between the generator and the cascode
+# The order reads the same from either end with p and n swapped, and an n track
+# spans the mirror image of its p twin unless it is given a span of its own.
+set order {xp gp gcp gcn gn xn}
+foreach net $order { set track($net) [expr {6.7 + 1.06 * [lsearch $order $net]}] }
+set span(gp) {-10.05 10.05}; set span(xp) {-12.9 20.05}; set span(gcp) {-20.75 7.2}
+
+# gn's stubs climb further than gp's, so its track is cut back to keep the pair level
+set span(gn) {-8.2 8.2}
 set track(vb_osc) 35.4; set track(trim0) 36.2; set track(trim1) 37.0
 set edge -33.0
 
@@ -360,21 +379,48 @@ set gen [pairrow 4 0.13 15 0 3.0 1.0]
 set legs {}
 foreach {name row} $gen {
     lappend legs {*}[lmap i {0 2 4 6} {lindex [dict get $row sources] $i}]
-    set side [expr {$name in {a am} ? "p" : "n"}]
-    foreach i {1 4 7} { stub [lindex [dict get $row drains] $i] [dict get $row drain] $track(x$side) }
-    foreach i {1 5} { gatestub [lindex [dict get $row sources] $i] [dict get $row gate] $track(g$side) }
 }
 ptaprow -18 18 0 $legs 2.0
 wire metal1 $edge 0 -18 0 0.4
 
-# cascode pair M5 and M6
-set cas [pairrow 4 0.13 5 0 11.8 1.0]
-foreach {name row} $cas {
-    set side [expr {$name in {a am} ? "p" : "n"}]
-    foreach i {0 1} { stub [lindex [dict get $row sources] $i] [dict get $row source] $track(x$side) }
-    foreach i {0 2} { stub [lindex [dict get $row drains] $i] [dict get $row drain] $track(t$side) }
-    gatestub [lindex [dict get $row sources] 1] [dict get $row gate] $track(gc$side)
+# cascode pair M5 and M6, gate row below so that nothing but the tank lies above the drains
+set cas [pairrow 4 0.13 5 0 15.425 1.0 1]
+set genbar [dict get [lindex $gen 1] drain]
+set gengate [dict get [lindex $gen 1] gate]
+set casbar [dict get [lindex $cas 1] source]
+set tankbar [dict get [lindex $cas 1] drain]
+set casgate [dict get [lindex $cas 1] gate]
+
+# one wide stub a half for each x node; xn runs straight from the generator drains
+# to the cascode sources and is tapped on its track on the way
+foreach s {-1 1} {
+    stub [expr {$s * 12.6}] $genbar $track(xp) via3 0.6
+    stub [expr {$s * 5.0}] $casbar $track(xp) via3 0.6
+    stub [expr {$s * 1.3}] $genbar $casbar via3 0.6
+    rect via3 [expr {$s * 1.3 - 0.3}] [expr {$track(xn) - 0.13}] [expr {$s * 1.3 + 0.3}] [expr {$track(xn) + 0.13}]
+    gatestub [expr {$s * 9.85}] $gengate $track(gp)
+    gatestub [expr {$s * 8.0}] $gengate $track(gn)
+    gatestub [expr {$s * 6.9}] $casgate $track(gcp)
+    gatestub [expr {$s * 3.0}] $casgate $track(gcn)
 }
+foreach net {gp xp gcp} {
+    set twin [string map {p n} $net]
+    if {![info exists span($twin)]} { set span($twin) [lmap x [lreverse $span($net)] {expr {-$x}}] }
+}
+foreach net [array names span] {
+    lassign $span($net) x1 x2
+    wire metal3 $x1 $track($net) $x2 $track($net)
+}
+
+# tank bridges on Metal5
+# tn's drain bars meet at the axis and could be joined there, but tp would then carry
+# the only bridge and the two sides would differ by about 0.5 fF.
+set bridge(tp) 18.0
+set bridge(tn) 21.0
+set tankx(tp) 5.2
+set tankx(tn) 2.4
+wire metal5 [expr {-$tankx(tp) - 0.3}] $bridge(tp) [expr {$tankx(tp) + 0.3}] $bridge(tp) 0.3
+wire metal5 [expr {-$tankx(tn) - 0.3}] $bridge(tn) [expr {$tankx(tn) + 0.3}] $bridge(tn) 0.5
 
 # oscillator tail M7 under the symmetry axis
 set tail [mos sg13_lv_nmos 5 0.5 18 0 31.5]
@@ -388,29 +434,37 @@ foreach s {-1 1} {
 
     # cascode gate capacitor, crossed to the other drain, and its bias resistor from vdd
     mim 11.2 [expr {$s * 25}] 11.8
-    stack 3 5 [expr {$s * 20}] $track(x$other)
+    stack 3 5 [expr {$s * 19.8}] $track(x$other)
     topplate [expr {$s * 25}] $track(gc$side) [expr {$s * 17.3}] $track(gc$side)
-    lassign [rppd 0.5 2.06 [expr {$s * 20.6}] [expr {$track(gc$side) + 1.31}]] top bottom
+    lassign [rppd 0.5 2.06 [expr {$s * 20.6}] 16.31] top bottom
     headvia [expr {$s * 20.6}] $bottom
+    wire metal3 [expr {$s * 20.6}] $bottom [expr {$s * 20.6}] [expr {$track(gc$side) - 0.15}]
     wire metal2 [expr {$s * 20.6}] $top [expr {$s * 22.2}] $top 0.5
     wire metal2 [expr {$s * 22.0}] [expr {$top - 0.25}] [expr {$s * 22.0}] 38.8 0.4
 
-    # oscillator HBT: collector to its own tank node, base to the other
-    set q [expr {$s * 4}]
-    place npn13G2 $q 23.5 [expr {$flip ? "h" : "0"}]
-    foreach {dx dy net} [list 0.5 1.14 t$side -0.5 -1.13 t$other] {
-        set x [expr {$q + $s * $dx}]
-        set y [expr {23.5 + $dy}]
+    # oscillator HBT over its own side's drains: collector to its own tank node, base to the other
+    set q [expr {$s * 3.85}]
+    set yq 22.0
+    place npn13G2 $q $yq [expr {$flip ? "h" : "0"}]
+    foreach {dx dy net} [list -0.6 1.14 t$side 0.6 -1.14 t$other] {
+        set x [expr {$q + $dx}]
+        set y [expr {$yq + $dy}]
+        set riser [expr {$s * $tankx($net)}]
         rect via1 [expr {$x - 0.3}] [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}]
         rect metal2 [expr {$x - 0.4}] [expr {$y - 0.12}] [expr {$x + 0.4}] [expr {$y + 0.12}]
         rect via2 [expr {$x - 0.3}] [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}]
-        rect metal3 [expr {$x - 0.4}] [expr {$y - 0.12}] [expr {$x + 0.4}] [expr {$y + 0.12}]
-        rect via3 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] [expr {$y + 0.1}]
-        rect via3 [expr {$x - 0.13}] [expr {$track($net) - 0.13}] [expr {$x + 0.13}] [expr {$track($net) + 0.13}]
-        wire metal4 $x [expr {$y + 0.2}] $x [expr {$track($net) - 0.23}] 0.26
+        rect metal3 [expr {min($x, $riser) - 0.4}] [expr {$y - 0.12}] [expr {max($x, $riser) + 0.4}] [expr {$y + 0.12}]
+        rect via3 [expr {$riser - 0.13}] [expr {$y - 0.1}] [expr {$riser + 0.13}] [expr {$y + 0.1}]
+        rect via3 [expr {$riser - 0.13}] [expr {$tankbar - 0.13}] [expr {$riser + 0.13}] [expr {$tankbar + 0.13}]
+        wire metal4 $riser [expr {max($y + 0.2, $bridge($net) + 0.25)}] $riser [expr {$tankbar - 0.23}] 0.26
     }
-    stack 2 3 $q 23.5
-    stub $q 23.5 [dict get $tail drain]
+    foreach net {tp tn} {
+        set x [expr {$s * $tankx($net)}]
+        rect via4 [expr {$x - 0.13}] [expr {$bridge($net) - 0.13}] [expr {$x + 0.13}] [expr {$bridge($net) + 0.13}]
+    }
+    set emitter [expr {$q + 0.6}]
+    stack 2 3 $emitter $yq
+    stub $emitter $yq [dict get $tail drain]
 
     # trim: switches beside the tail, capacitors beside the HBTs, holding resistors between them
     foreach {code fingers column cap res} {0 3 10.5 2.6 13.0 1 6 16.0 3.7 19.0} {
@@ -420,8 +474,6 @@ foreach s {-1 1} {
         gatestub [lindex [dict get $switch sources] $code] [dict get $switch gate] $track(trim$code)
         mim $cap $x 24.0
         stub $x [expr {24.0 + $cap / 2.0 + 0.3}] [dict get $switch drain] via4
-        topplate $x 24.0 $x 20.0
-        stub $x 20.0 $track(t$side)
         set xr [expr {$s * $res}]
         lassign [rppd 0.5 19.2 $xr 23.7] top bottom
         headvia $xr $top
@@ -430,13 +482,17 @@ foreach s {-1 1} {
         ptap [expr {$xr + 0.9}] [expr {$bottom - 0.2}] [expr {$xr + 1.3}] [expr {$bottom + 0.2}]
         wire metal1 $xr $bottom [expr {$xr + 1.3}] $bottom
     }
+
+    # trim capacitor plates strapped on TopMetal1 to the collector riser
+    set landing [expr {$s * $tankx(t$side)}]
+    wire metal4 $landing [expr {$yq + 1.14}] $landing 24.23 0.26
+    topplate [expr {$s * 16.0}] 24.0 $landing 24.0 4
 }
 ptaprow -11.8 11.8 28.2 $legs 30.9
 ptap -18.0 28.0 -13.9 28.4
 ptap 13.9 28.0 18.0 28.4
 wire metal1 $edge 28.2 22.8 28.2 0.4
 
-foreach net {gp gn xp xn gcp gcn tp tn} { wire metal3 -20.9 $track($net) 20.9 $track($net) 0.5 }
 wire metal3 $edge $track(vb_osc) 4.0 $track(vb_osc) 0.5
 wire metal3 $edge $track(trim0) 11.1 $track(trim0) 0.5
 wire metal3 $edge $track(trim1) 16.3 $track(trim1) 0.5
@@ -489,7 +545,12 @@ foreach net {ibias en vb_buf} {
 biastracks
 
 # ports
-foreach net {gp gn xp xn tp tn} { pin $net metal3 19.9 [expr {$track($net)-0.25}] 20.9 [expr {$track($net)+0.25}] }
+foreach net {gp gn xp xn} {
+    set x [lindex $span($net) 1]
+    pin $net metal3 [expr {$x - 1.0}] [expr {$track($net) - 0.15}] $x [expr {$track($net) + 0.15}]
+}
+pin tp metal6 -8.4 23.5 -7.4 24.5
+pin tn metal6 7.4 23.5 8.4 24.5
 pin vss metal1 $edge -0.2 [expr {$edge + 1}] 0.2
 pin trim0 metal3 $edge [expr {$track(trim0)-0.25}] [expr {$edge + 1}] [expr {$track(trim0)+0.25}]
 pin trim1 metal3 $edge [expr {$track(trim1)-0.25}] [expr {$edge + 1}] [expr {$track(trim1)+0.25}]

@@ -74,16 +74,21 @@ The project needs signoff, the sign-off tool installed on these machines. `signo
 
 ## Layout
 
-layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic device generators and the kit's npn13G2 cell. The generator and cascode pairs are each split into two halves on a common centroid (A B B A) about the core's vertical axis, and the oscillator pair, its tail and the trim switches, capacitors and resistors are mirrored about the same axis. The differential nets run as adjacent Metal3 tracks across the core. The bias sits under the input capacitors as a PMOS row and a mirrored NMOS row around a channel with one Metal4 track a net. Its device table follows build/xschem/tripler_bias.spice and must be redrawn when that netlist changes. Magic writes rppd without EXTBlock, so layout/extblock.py adds it to the GDS.
+layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic device generators and the kit's npn13G2 cell. The generator and cascode pairs are each split into two halves on a common centroid (A B B A) about the core's vertical axis, and the oscillator pair, its tail and the trim switches, capacitors and resistors are mirrored about the same axis. The cascode is drawn with its gate row underneath, so that only the tank lies above its drains. Each HBT sits over its own side's cascode drains, and Metal4 risers drop from its collector and base onto the drain bars. The two tank nodes cross the axis on Metal5 bridges of their own, tp just over the drain bars and tn near the HBT bases, and the trim capacitors' top plates are strapped on TopMetal1 to the collector risers. Between the generator and the cascode six Metal3 tracks carry xp, gp, the two cascode gates, gn and xn. The order reads the same from either end with p and n swapped, and the x and cascode gate tracks span mirror images of their twins, so each x node sees the same neighbours. xn runs straight from the generator drains to the cascode sources. The bias sits under the input capacitors as a PMOS row and a mirrored NMOS row around a channel with one Metal4 track a net. Its device table follows build/xschem/tripler_bias.spice and must be redrawn when that netlist changes. Magic writes rppd without EXTBlock, so layout/extblock.py adds it to the GDS.
 
-`signoff run signoff/tripler_core.toml` checks the drawn core alone: the kit's DRC deck, LVS against the leaf netlists without the cparasitic wire-load estimates, and the tank_current row on the extracted netlist at the four corners. Its planted fault (tests/faults/hbt_base_own_side.patch) draws each HBT's base to its own collector's track and is caught by LVS. doc/plots/layout_plot.py writes doc/plots/tripler_core_layout.png.
+`signoff run signoff/tripler_core.toml` checks the drawn core alone: the kit's DRC deck, LVS against the leaf netlists without the cparasitic wire-load estimates, and the tank_current row on the extracted netlist at the four corners. Its planted fault (tests/faults/hbt_base_own_side.patch) draws each HBT's base to its own collector's tank node and is caught by LVS. doc/plots/layout_plot.py writes doc/plots/tripler_core_layout.png.
+
+`make wiring` extracts the core and prints the wiring capacitance from layout/wiring_report.py, each p net beside its n twin. Most of what remains is the device generators' own metal, which no routing removes. The finger strips of the two cascode halves put about 6.6 fF between each tank node and its x node, and the generator's strips and the cascode gate capacitor's bottom plate put about 23 fF between each x node and vss.
 
 | figure | value |
 |---|---|
 | size | 105.25 um x 106.27 um |
 | DRC (kit's KLayout deck) | no violation |
 | LVS | 74 devices and 17 ports match |
-| wiring capacitance | 568.8 fF |
+| wiring capacitance, all nets | 530.0 fF |
+| wiring capacitance on tp and tn | 13.07 fF and 12.59 fF |
+| wiring capacitance between tp and tn | 0.79 fF |
+| wiring capacitance on xp and xn | 41.22 fF and 40.42 fF |
 | dc current into tp and tn, en high, no input | 0.810 mA (slow_cold) to 1.225 mA (fast), limit 0.6 to 1.6 mA |
 
 ## Benches
