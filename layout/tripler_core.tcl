@@ -417,7 +417,7 @@ foreach net [array names span] {
 # the only bridge and the two sides would differ by about 0.5 fF.
 set bridge(tp) 18.0
 set bridge(tn) 21.0
-set tankx(tp) 5.2
+set tankx(tp) 5.0
 set tankx(tn) 2.4
 wire metal5 [expr {-$tankx(tp) - 0.3}] $bridge(tp) [expr {$tankx(tp) + 0.3}] $bridge(tp) 0.3
 wire metal5 [expr {-$tankx(tn) - 0.3}] $bridge(tn) [expr {$tankx(tn) + 0.3}] $bridge(tn) 0.5
@@ -467,12 +467,13 @@ foreach s {-1 1} {
     stub $emitter $yq [dict get $tail drain]
 
     # trim: switches beside the tail, capacitors beside the HBTs, holding resistors between them
-    foreach {code fingers column cap res} {0 3 10.5 2.6 13.0 1 6 16.0 3.7 19.0} {
+    # Each capacitor sits nearer the axis than its switch, and the switch's stub still lands on its bottom plate.
+    foreach {code fingers column cap plate res} {0 3 10.5 2.6 9.4 13.0 1 6 16.0 3.7 14.6 19.0} {
         set x [expr {$s * $column}]
         set switch [mos sg13_lv_nmos 2 0.13 $fingers $x 31.5 $flip]
         lappend legs {*}[dict get $switch sources]
         gatestub [lindex [dict get $switch sources] $code] [dict get $switch gate] $track(trim$code)
-        mim $cap $x 24.0
+        mim $cap [expr {$s * $plate}] 24.0
         stub $x [expr {24.0 + $cap / 2.0 + 0.3}] [dict get $switch drain] via4
         set xr [expr {$s * $res}]
         lassign [rppd 0.5 19.2 $xr 23.7] top bottom
@@ -486,7 +487,7 @@ foreach s {-1 1} {
     # trim capacitor plates strapped on TopMetal1 to the collector riser
     set landing [expr {$s * $tankx(t$side)}]
     wire metal4 $landing [expr {$yq + 1.14}] $landing 24.23 0.26
-    topplate [expr {$s * 16.0}] 24.0 $landing 24.0 4
+    topplate [expr {$s * 14.6}] 24.0 $landing 24.0 4
 }
 ptaprow -11.8 11.8 28.2 $legs 30.9
 ptap -18.0 28.0 -13.9 28.4

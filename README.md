@@ -85,10 +85,10 @@ layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic devi
 | size | 105.25 um x 106.27 um |
 | DRC (kit's KLayout deck) | no violation |
 | LVS | 74 devices and 17 ports match |
-| wiring capacitance, all nets | 530.0 fF |
-| wiring capacitance on tp and tn | 13.07 fF and 12.59 fF |
-| wiring capacitance between tp and tn | 0.79 fF |
-| wiring capacitance on xp and xn | 41.22 fF and 40.42 fF |
+| wiring capacitance, all nets | 529.8 fF |
+| wiring capacitance on tp and tn | 12.95 fF and 12.46 fF |
+| wiring capacitance between tp and tn | 0.81 fF |
+| wiring capacitance on xp and xn | 41.21 fF and 40.42 fF |
 | dc current into tp and tn, en high, no input | 0.810 mA (slow_cold) to 1.225 mA (fast), limit 0.6 to 1.6 mA |
 
 ## Benches
