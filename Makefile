@@ -14,9 +14,12 @@ all: netlists
 
 netlists: $(NETLISTS)
 
+# tripler_bias places tripler_hgbias, whose symbol xschem finds through XSCHEM_USER_LIBRARY_PATH
+build/xschem/tripler_bias.spice: xschem/tripler_hgbias.sch xschem/tripler_hgbias.sym
+
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(XSCHEM_HOME)/.xschem
-	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/xschem $<
+	HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o build/xschem $<
 	@test -s $@
 
 deps:

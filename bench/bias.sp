@@ -35,6 +35,11 @@ meas tran i_hg avg i(vxp) from=15n to=16n
 meas tran i_osc avg i(vtosc) from=15n to=16n
 meas tran i_buf avg i(vtbuf) from=15n to=16n
 
+* start-up: each branch that could rest without current reaches half its final current
+meas tran t_hg_half when i(vxp)={0.5*i_hg} fall=1
+meas tran t_osc_half when i(vtosc)={0.5*i_osc} fall=1
+meas tran t_buf_half when i(vtbuf)={0.5*i_buf} fall=1
+
 * last exit from the 2% band around each final value
 let t_last = 0
 foreach node vb_hg vb_osc vb_buf xhg.gp xhg.gn
@@ -51,7 +56,10 @@ let i_buf_ua = -1e6*i_buf
 let t_settle_ns = 1e9*(t_last - t_en)
 let i_off_ua = 1e6*i_off
 let i_bias_ua = 1e6*i_on
-print iq_hg_ua i_osc_ua i_buf_ua t_settle_ns i_off_ua i_bias_ua
+let start_hg_ns = 1e9*(t_hg_half - t_en)
+let start_osc_ns = 1e9*(t_osc_half - t_en)
+let start_buf_ns = 1e9*(t_buf_half - t_en)
+print iq_hg_ua i_osc_ua i_buf_ua t_settle_ns i_off_ua i_bias_ua start_hg_ns start_osc_ns start_buf_ns
 .endc
 
 .end

@@ -23,7 +23,7 @@ This version is a first cut on schematic transistors. It locks over the whole 19
 | tripler_notch | xschem/tripler_notch.sch | 1.6 pF a leg and 14 fF; Lp (66 pH) is at the top level |
 | tripler_osc | xschem/tripler_osc.sch | npn13G2 pair, 12-finger tail, 2-bit cap_cmim trim with NMOS switches |
 | tripler_buf | xschem/tripler_buf.sch | npn13G2 common-emitter pair, 12-finger tail |
-| tripler_bias | xschem/tripler_bias.sch | mirrors from ibias, a threshold-tracking driver for vb_hg, enable |
+| tripler_bias | xschem/tripler_bias.sch | mirrors from ibias, enable, and tripler_hgbias (xschem/tripler_hgbias.sch), the threshold-tracking driver for vb_hg |
 | tripler_core | spice/tripler_core.spice | generator, cascode, oscillator and bias (the part to be drawn) |
 | tripler | spice/tripler.spice | the whole IP: core, notch, buffer and the five coils |
 | coil | models/coil.spice | inductor with the series resistance for Q = 9 at 60 GHz |
@@ -82,7 +82,8 @@ The project needs signoff, the sign-off tool installed on these machines. `signo
 | inject | deck | x-node impedance at 20, 40 and 60 GHz, short-circuit injection current and K |
 | tank | deck | loaded tank Q at trim codes 0 and 3 with every load |
 | buf | deck | buffer swing, base-collector and collector-emitter voltages, input capacitance |
-| bias | deck | bias currents, start-up time and off current |
+| bias | deck | bias currents, settling time, off current, and the time each branch takes to reach half its current |
+| bias_loop | deck | loop gain of the vb_hg driver, opened at its sense input by voltage and current injection, with the generator gates as the load: phase margin and unity-gain frequency |
 
 ## Measurement package
 
