@@ -26,11 +26,12 @@ Findings
        0.2 to 0.42 and too narrow a lock range
      - blocks the specification
      - K budgeted at the tank nodes; the x nodes made parallel-resonant at
-       60 GHz by the notch; tail cut to 0.55 mA
-     - inject bench prints Iinj, Iosc and K: K = 0.27 at typical, 0.22 at slow,
-       0.50 at slow_cold and 0.26 at fast, below the plan's 0.5 (row
-       injection_ratio, open). The band still locks at typical (locked_band
-       1.00 deg) and misses at fast. The model bench's edge search is not built
+       60 GHz by the notch; gate coils raise the injection (C3)
+     - inject bench prints Iinj, Iosc and K: K = 0.41 at typical, 0.37 at slow,
+       0.54 at slow_cold and 0.36 at fast, below the plan's 0.5 (row
+       injection_ratio, open after three attempts). The band locks at every
+       corner all the same (locked_band 0.94 to 2.14 deg). The model bench's
+       edge search is not built
    * - R2
      - a single-ended notch resonates the x nodes in common mode near 40 GHz
      - costs margin
@@ -82,9 +83,10 @@ Findings
    * - R8
      - at slow_cold the HBT Vbe leaves the tail about 0.12 V
      - costs margin
-     - Nx 1, tail meant to stay saturated at 0.1 V
-     - the oscillator does not start at slow_cold or slow (lock bench); see the note
-       on the oscillator that does not start at the slow corners. Open
+     - Nx 1, tail of 18 fingers (about 1 mA) at l = 0.5 um
+     - lock bench from enable with no input: code 0 starts 2.98 ns after enable at
+       slow_cold and 4.23 ns after it at slow. The tail's Vds was not printed, so the
+       saturation margin at 0.1 V is shown only by the start
    * - R9
      - a 1.5 mA buffer tail forward-biases the base-collector junction by 0.7 V
      - costs margin
@@ -95,15 +97,15 @@ Findings
      - switch loss lowers the loaded Q at the high trim codes
      - costs margin
      - Q taken for each code from a tank run with every load
-     - tank bench (phase slope at the peak, since the cascode and buffer add a
-       second hump near 70 GHz): Q 5.5 and 5.8 at codes 0 and 3 at typical, 3.0
-       and 3.6 at slow, 3.5 and 4.5 at slow_cold, 9.9 and 8.4 at fast
+     - tank bench (phase slope at the peak): with the buffer neutralised, Q at
+       code 3 is 3.60 at typical, 3.21 at slow, 3.34 at slow_cold and 4.14 at
+       fast (row tank_q), and 3.56 to 3.65 at the crossings (make crossings)
    * - R11
      - drive strength moves K by 2.6 times over the corners, past 1 at fast
      - blocks the specification
      - K between 0.5 and 0.9 at every corner; bias tracks threshold
-     - inject bench: K 0.22 to 0.50 over the corners, never near 1. The model
-       refusing K of 1 or more is not built yet
+     - inject bench: K 0.36 to 0.54 over the corners and 0.30 to 0.54 at the
+       crossings, never near 1. The model refusing K of 1 or more is not built yet
    * - R12
      - the runs start with en low and the HBTs at zero current, where self-heating
        stalled ngspice at -40 C
@@ -111,8 +113,9 @@ Findings
      - self-heating kept where the runs converge
      - the lock bench runs from en low with self-heating on at every corner,
        slow_cold and fast included, and converged at each. A stop at the enable edge ("timestep too small")
-       was met instead and cured by rshunt = 1 Tohm. The comparison of selft 0
-       and 1 at typical was not run
+       was met instead and cured by rshunt = 1 Tohm, and again with the gate coils
+       at fast, cured by gmin = 1e-11 S (see the note on the stop at the enable
+       edge). The comparison of selft 0 and 1 at typical was not run
    * - R13
      - the plan's CI cost exceeds 120 minutes on 2 cores
      - blocks CI on 2 cores
@@ -123,8 +126,11 @@ Findings
      - a listed parent hides its children's layout
      - blocks the specification
      - once drawn, tripler_core replaces its four leaves in the cell list
-     - not built yet: the drawn core is on the pending list, with the rule that
-       the binding rows count only when tagged extracted
+     - the core is drawn (layout/tripler_core.tcl) and passes DRC, LVS and its
+       own row in signoff/tripler_core.toml, but the extracted core does not yet
+       start at slow, so tripler.toml still lists the leaves and the binding rows
+       print schematic (pending under drawn_core; see the note on the extracted
+       core)
    * - S1
      - an edge search bracketed narrower than the tolerance cannot fail
        model_edges

@@ -23,7 +23,7 @@ This version holds lock over the whole 19.5 to 20.5 GHz input band at the four c
 | tripler_notch | xschem/tripler_notch.sch | 1.6 pF a leg and 14 fF; Lp (66 pH) is at the top level |
 | tripler_osc | xschem/tripler_osc.sch | npn13G2 pair, 18-finger tail (about 1 mA), 2-bit cap_cmim trim (about 2.9 GHz a step at typical) with NMOS switches |
 | tripler_buf | xschem/tripler_buf.sch | npn13G2 common-emitter pair, 16-finger tail, neutralised by the base-collector junctions of two unused npn13G2 |
-| tripler_bias | xschem/tripler_bias.sch | mirrors from ibias, a threshold-tracking driver for vb_hg, enable |
+| tripler_bias | xschem/tripler_bias.sch | mirrors from ibias, enable, and tripler_hgbias (xschem/tripler_hgbias.sch), the threshold-tracking driver for vb_hg |
 | tripler_core | spice/tripler_core.spice | generator, cascode, oscillator and bias (the part to be drawn) |
 | tripler | spice/tripler.spice | the whole IP: core, notch, buffer and the seven coils (gate coils 550 pH, tank coils 90 pH) |
 | coil | models/coil.spice | inductor with the series resistance for Q = 9 at 60 GHz |
@@ -107,7 +107,8 @@ layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic devi
 | inject | deck | x-node impedance at 20, 40 and 60 GHz, short-circuit injection current and K |
 | tank | deck | loaded tank Q at trim codes 0 and 3 with every load |
 | buf | deck | buffer swing, base-collector and collector-emitter voltages, input capacitance |
-| bias | deck | bias currents, start-up time and off current |
+| bias | deck | bias currents, settling time, off current, and the time each branch takes to reach half its current |
+| bias_loop | deck | loop gain of the vb_hg driver, opened at its sense input by voltage and current injection, with the generator gates as the load: phase margin and unity-gain frequency |
 
 ## Measurement package
 
