@@ -70,10 +70,13 @@ Findings
      - 0.5 pC through the 100 uA reference takes 3.6 to 5 ns at enable
      - blocks the specification
      - vb_hg from a driver with gain; Rb 500 ohm with 1 pF; Rg Cc 0.23 ns
-     - lock bench at typical: started and locked 2.182 ns after enable (row
-       startup, met at typical); vb_hg settles in 2.95 ns, the x nodes in 1.55 ns
-       and the cascode gates in 1.80 ns. The project's 1 ns settling rows
-       (bias_settling, bias_start) miss at every corner and are open
+     - lock bench: started and locked 1.57 to 4.23 ns after enable over the
+       corners (row startup, met at every corner); vb_hg settles in 2.1 to
+       4.6 ns. The project's 1 ns settling rows (bias_settling, bias_start) miss
+       at every corner and are open, with four recorded attempts in the note on
+       bias settling. The vb_hg driver's loop is a bench of its own (bias_loop,
+       phase margin 45.5 to 51.7 deg), and the bias bench shows each self-biased
+       branch leaving its zero-current state after enable
    * - R7
      - the Rg Cc window has zero width
      - cosmetic

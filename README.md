@@ -58,6 +58,8 @@ Every figure below comes from the schematic, in `signoff run signoff/tripler.tom
 | highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 1.002 | met |
 | highest HBT base-collector forward voltage (V) | at most 0.5 | 0.340 | 0.223 | 0.262 | 0.491 | met |
 | vb_hg settled after enable (ns) | at most 1 | 2.947 | 4.597 | 3.947 | 2.097 | open |
+| vb_hg driver's loop phase margin (deg, bias_loop bench) | at least 45 | 46.2 | 46.2 | 51.7 | 45.5 | met |
+| generator, oscillator tail and buffer tail at half current after enable (ns, bias bench) | at most 5 | 1.74, 0.70, 0.70 | 2.36, 1.04, 1.03 | 3.24, 0.96, 0.96 | 1.31, 0.51, 0.50 | met |
 | injection ratio K (inject bench) | 0.5 to 0.9 | 0.41 | 0.37 | 0.54 | 0.36 | open |
 
 The codes span about 8 GHz at one corner, and the free-running frequency at one code spreads by about as much between slow and fast, because every capacitance of the tank moves with the corner while the coils do not. Under drive the locked band sits 2 to 2.5 GHz below the free-running frequency. At slow only code 0 starts, and it starts late (4.2 ns after enable), mostly because the bias settles late there. The corner plan works these figures through Adler's relation, and the corner crossings document gives the runs at the crossings of the ranges.
