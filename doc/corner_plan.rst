@@ -41,8 +41,8 @@ What the first cut shows
    * - corner
      - Q, first cut
      - Rp diff. (ohm), first cut
-     - Q, buffer neutralised
-     - Rp diff. (ohm), buffer neutralised
+     - Q, buffer neutralised by 2 fF
+     - Rp diff. (ohm), buffer neutralised by 2 fF
    * - typical
      - 5.5, 5.8
      - 335, 323
@@ -69,7 +69,7 @@ base-collector capacitance, give the same steadiness with the real buffer. A
 4 fF pair over-neutralises. The tank then has Q 10 to 12 at fast and goes
 unstable by itself with 6 fF.
 
-.. list-table:: free-running frequency (GHz) and start after enable, buffer neutralised (lock bench's free-running runs, scratch variants)
+.. list-table:: free-running frequency (GHz) and start after enable, buffer neutralised by a 2.1 fF cap_cmim pair (lock bench's free-running runs, scratch variants)
    :header-rows: 1
 
    * - corner
