@@ -35,7 +35,9 @@ free-running runs on the extracted netlist, outside signoff). Slow did not start
 at code 0, and at typical the oscillator started about 0.5 ns later and its
 amplitude sagged from 430 to 357 mVpp while the bias settled, so the start
 figure moved from 1.7 to 3.5 ns. The lower tank inductance lowers the tank's
-parallel resistance, and with it the start-up margin that slow had. The binding
-rows therefore stay on the schematic in this version. The next step is the
+parallel resistance, and with it the start-up margin that slow had. With six
+more tail fingers (24, about 1.3 mA) added to that netlist, slow's code 0 started
+at 60.95 GHz, 4.58 ns after enable, which leaves almost nothing of the 5 ns for
+locking. The binding rows therefore stay on the schematic in this version. The next step is the
 start at slow on the extracted core, which needs the faster bias and more loop
 gain or less tank loss, before the coils are retuned for good.
