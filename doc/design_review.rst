@@ -124,7 +124,7 @@ Findings
      - blocks CI on 2 cores
      - code from short free-running runs, then three long runs; faults aim at the
        freerun bench
-     - CI on 8 cores: 14.1 minutes of wall time, 57 CPU minutes (see the end of this document)
+     - CI on 8 cores: 17.7 minutes of wall time, 91 CPU minutes (see the end of this document)
    * - R14
      - a listed parent hides its children's layout
      - blocks the specification
@@ -204,7 +204,10 @@ Findings
 CI time
 -------
 
-The whole of .ci/run on a clean clone of this version, on 8 cores, took 14.1
-minutes of wall time and 57 minutes of CPU time (user and system, from the
-shell's time). The spec check took 793 s and the planted fault 44 s, as signoff
-reported them. On 2 cores the CPU time alone needs at least 29 minutes.
+The whole of .ci/run on a clean clone of this version, on 8 cores, took 17.7
+minutes of wall time and 91 minutes of CPU time (user and system, from the
+shell's time). The spec check of signoff/tripler.toml took 951 s and its
+planted fault 65 s, and signoff/tripler_core.toml took under half a minute, as
+signoff reported them. The gate coils and the larger tails made each whole-IP
+run slower, and the lock bench now runs two ngspice processes at once within a
+corner. On 2 cores the CPU time alone needs at least 46 minutes.
