@@ -77,7 +77,7 @@ bash .ci/run           # installs the packages, builds the netlists, runs pytest
 
 ## Sign-off
 
-The project needs signoff, the sign-off tool installed on these machines. `signoff run signoff/tripler.toml` runs every bench at every corner and holds each figure to the specification's rows (signoff/tripler.limits.toml, a locked copy) and to the project's own rows (signoff/tripler.toml). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which lists each open row with its reason and best figure, and each part not built yet.
+The project needs signoff, the sign-off tool installed on these machines. `signoff run signoff/tripler.toml` runs every bench at every corner and holds each figure to the specification's rows (signoff/tripler.limits.toml, a locked copy) and to the project's own rows (signoff/tripler.toml). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which lists each open row with its reason and best figure, and each part not built yet. `signoff run signoff/tripler_core.toml` judges the drawn core alone (DRC, LVS and one row on the extracted core), and `make check` runs both.
 
 ## Layout
 
