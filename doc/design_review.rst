@@ -124,7 +124,7 @@ Findings
      - blocks CI on 2 cores
      - code from short free-running runs, then three long runs; faults aim at the
        freerun bench
-     - CI on 8 cores: 17.7 minutes of wall time, 91 CPU minutes (see the end of this document)
+     - CI on 8 cores: 16.2 minutes of wall time, 90 CPU minutes (see the end of this document)
    * - R14
      - a listed parent hides its children's layout
      - blocks the specification
@@ -204,10 +204,10 @@ Findings
 CI time
 -------
 
-The whole of .ci/run on a clean clone of this version, on 8 cores, took 17.7
-minutes of wall time and 91 minutes of CPU time (user and system, from the
-shell's time). The spec check of signoff/tripler.toml took 951 s and its
-planted fault 65 s, and signoff/tripler_core.toml took under half a minute, as
+The whole of .ci/run on a clean clone of this version, on 8 cores, took 16.2
+minutes of wall time and 90 minutes of CPU time (user and system, from the
+shell's time). The spec check of signoff/tripler.toml took 859 s and its
+planted fault 72 s, and signoff/tripler_core.toml took under half a minute, as
 signoff reported them. The gate coils and the larger tails made each whole-IP
 run slower, and the lock bench now runs two ngspice processes at once within a
-corner. On 2 cores the CPU time alone needs at least 46 minutes.
+corner. On 2 cores the CPU time alone needs at least 45 minutes.

@@ -41,7 +41,7 @@ This version holds lock over the whole 19.5 to 20.5 GHz input band at the four c
 
 ## Results
 
-Every figure below comes from the schematic, in the `signoff run signoff/tripler.toml` inside `.ci/run` on a clean clone of this version (SIGNOFF OPEN, every failure on signoff/pending). The whole of `.ci/run` took 17.7 minutes of wall time and 91 CPU minutes on 8 cores. The lock bench picks the trim code at each corner from four free-running runs, the code whose free-running frequency lies nearest 62.5 GHz, and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
+Every figure below comes from the schematic, in the `signoff run signoff/tripler.toml` inside `.ci/run` on a clean clone of this version (SIGNOFF OPEN, every failure on signoff/pending). The whole of `.ci/run` took 16.2 minutes of wall time and 90 CPU minutes on 8 cores. The lock bench picks the trim code at each corner from four free-running runs, the code whose free-running frequency lies nearest 62.5 GHz, and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
 
 | row | limit | typical | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
