@@ -10,7 +10,7 @@ CORE_LEAVES := tripler_hg tripler_cascode tripler_osc tripler_bias
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all deps netlists layout wiring test signoff signoff-core check crossings clean
+.PHONY: all deps netlists layout wiring test signoff signoff-blocks signoff-core check crossings clean
 
 all: netlists
 
@@ -25,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # the drawn core; Magic leaves EXTBlock out of its GDS, so it is added afterwards
-layout: build/layout/tripler_core.gds build/tripler_core_lvs.spice
+layout: build/layout/tripler_core.gds build/tripler_core_lvs.spice build/layout/tripler_core_sim.spice
 
 build/layout/tripler_core.gds: layout/tripler_core.tcl layout/extblock.py
 	@rm -f $@
@@ -39,9 +39,14 @@ build/tripler_core_lvs.spice: spice/tripler_core.spice $(CORE_LEAVES:%=build/xsc
 	{ echo '* tripler_core for LVS'; sed '/ cparasitic /d' $(CORE_LEAVES:%=build/xschem/%.spice); \
 	  sed 1d spice/tripler_core.spice; } > $@
 
+# the netlist that the whole-IP benches simulate: signoff's extraction of the core with
+# the parallel fingers of each device joined
+build/layout/tripler_core_sim.spice: build/layout/tripler_core.gds build/tripler_core_lvs.spice layout/merge_fingers.py
+	signoff extract signoff/tripler_core.toml tripler_core
+	python3 layout/merge_fingers.py build/extracted/tripler_core.spice $@
+
 # wiring capacitance of the extracted core, each p net beside its n twin
 wiring: layout
-	signoff extract signoff/tripler_core.toml tripler_core
 	python3 layout/wiring_report.py
 
 deps:
@@ -50,30 +55,34 @@ deps:
 test: deps
 	python3 -m pytest -q tests
 
-signoff: deps netlists
+signoff: deps netlists layout
 	signoff run $(CONFIG)
+
+signoff-blocks: deps netlists
+	signoff run signoff/tripler_blocks.toml
 
 signoff-core: deps netlists layout
 	signoff run signoff/tripler_core.toml
 
-check: netlists test signoff signoff-core
+check: netlists test signoff signoff-blocks signoff-core
 
 # each block bench once at every crossing; results land in build/crossings, misses included
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCHES := hg inject tank buf bias freerun lock
+BLOCK_BENCHES := hg inject tank buf bias bias_loop
 
-crossings: deps netlists
+crossings: deps netlists layout
 	@mkdir -p build/crossings
 	$(MAKE) -j4 $(CROSSING_BENCHES:%=build/crossings/%.log)
 	grep -h "^row " $(CROSSING_BENCHES:%=build/crossings/%.log) | tee build/crossings/rows.txt
 
 build/crossings/%.log: FORCE
-	for corner in $(CROSSINGS); do signoff sim bench/crossings.toml $* --corner $$corner; done > $@ 2>&1 || true
+	for corner in $(CROSSINGS); do signoff sim bench/crossings$(if $(filter $*,$(BLOCK_BENCHES)),_blocks).toml $* --corner $$corner; done > $@ 2>&1 || true
 
 FORCE:
 
-sim-%: deps netlists
-	signoff sim $(CONFIG) $* --corner $(CORNER)
+sim-%: deps netlists layout
+	signoff sim $(if $(filter $*,$(BLOCK_BENCHES)),signoff/tripler_blocks.toml,$(CONFIG)) $* --corner $(CORNER)
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@
 .param ain=0 code1=0 code0=1
 
 .save v(xdut.tp) v(xdut.tn) i(vdd)
-.tran 0.2p 6.2n 0 0.2p
+* 0.15 ps past 6.2 ns, off the noise sources' time grid (see the lock bench)
+.tran 0.2p 6.20015n 0 0.2p
 
 .meas tran amp_late pp par('v(xdut.tp)-v(xdut.tn)') from=5.2n to=6.2n
 .meas tran amp_early pp par('v(xdut.tp)-v(xdut.tn)') from=4.2n to=5.2n

@@ -17,20 +17,39 @@ from tripler.lock import crossings, lock_time, phase_drift, start_time, worst_dr
 from tripler.spectrum import harmonics, hrr, worse_leg  # noqa: E402
 
 T_EN = 0.2e-9
-FREE_STOP = 6.2e-9
-LOCK_STOP = 7.2e-9
+# each stop sits 0.15 ps past a whole nanosecond, off the noise sources' time grid: a last
+# step of a rounding residue (2.5e-25 s) stopped the HBT model at the end of some runs
+FREE_STOP = 6.20015e-9
+LOCK_STOP = 7.20015e-9
 INPUTS = {"19g5": 19.5e9, "20g0": 20.0e9, "20g5": 20.5e9}
 # under drive the locked band sits 2 to 2.5 GHz below the free-running frequency
 # (the generator's current moves the tank), so codes are ranked against this rather than 60 GHz
 FREE_TARGET = 62.5e9
 NOMINAL_CODE = 1
-SOURCE = "schematic"
+
+
+def core_source(netlist):
+    body = re.search(r"(?ims)^\.subckt\s+tripler_core\b(.*?)^\.ends", netlist)
+    if not body:
+        raise SystemExit("no tripler_core in the netlist")
+    return "schematic" if re.search(r"(?im)^x\S*\s.*\btripler_osc\b", body.group(1)) else "extracted"
+
+
+SOURCE = core_source(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+
+
+def inner(path):
+    # the extracted core is flat, and its inner nets keep their path with underscores
+    return path.replace(".", "_") if SOURCE == "extracted" else path
+
+
 # ngspice runs at once within one corner; signoff already runs corners side by side on a
 # shared machine, so two unless TRIPLER_JOBS sets more
 JOBS = int(os.environ.get("TRIPLER_JOBS", "2"))
 KIT_CELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-WATCH = ["v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "i(vdd)", "v(xdut.xcore.xosc.tail)", "v(xdut.xbuf.tail)"]
-SETTLING = ["v(xdut.xcore.vb_hg)", "v(xdut.xp)", "v(xdut.xn)", "v(xdut.xcore.xcascode.gp)", "v(xdut.xcore.xcascode.gn)"]
+TAIL = f"v(xdut.xcore.{inner('xosc.tail')})"
+WATCH = ["v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "i(vdd)", TAIL, "v(xdut.xbuf.tail)"]
+SETTLING = ["v(xdut.xcore.vb_hg)", "v(xdut.xp)", "v(xdut.xn)", f"v(xdut.xcore.{inner('xcascode.gp')})", f"v(xdut.xcore.{inner('xcascode.gn')})"]
 
 
 def simulate(name, params, stop, saved):
@@ -107,7 +126,7 @@ def lock_figures(tag, fin, code, raw):
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures["power"] = -vdd * float(np.mean(raw.trace("i(vdd)")[last]))
     tank_p, tank_n = raw.trace("v(xdut.tp)"), raw.trace("v(xdut.tn)")
-    tail_osc, tail_buf = raw.trace("v(xdut.xcore.xosc.tail)"), raw.trace("v(xdut.xbuf.tail)")
+    tail_osc, tail_buf = raw.trace(TAIL), raw.trace("v(xdut.xbuf.tail)")
     after = time > T_EN
     figures["vce"] = max(float(np.max(node[after] - tail[after])) for node, tail in
                          ((tank_p, tail_osc), (tank_n, tail_osc), (outp, tail_buf), (outn, tail_buf)))

@@ -23,8 +23,8 @@ xlp yp yn coil l=66p
 
 * the oscillator's tail is held off, so the pair adds only its capacitance
 xdut tp tn 0 trim1 trim0 0 tripler_osc
-xltp vdd tp coil l=90p
-xltn vdd tn coil l=90p
+xltp vdd tp coil l=77p
+xltn vdd tn coil l=77p
 xbuf tp tn outp outn vb_buf 0 tripler_buf
 xlbp vdd outp coil l=122p
 xlbn vdd outn coil l=122p

@@ -11,16 +11,18 @@ capacitance, a parallel resonance at 60 GHz, so the fundamental is shunted and t
 third harmonic is not. The oscillator runs near 60 GHz on its own and is pulled into
 lock by the injected current.
 
-All figures in this document come from the schematic, in the signoff run inside
-.ci/run on a clean clone of this version, from the bench named beside them.
+The figures in this document come from the signoff runs of this version, from
+the bench named beside them. The whole-IP benches (lock, freerun) run on the
+extracted drawn core with the notch, the buffer and the coils around it, and the
+block benches and the mismatch bench run on the schematic.
 
 Devices
 -------
 
-The tank pair uses npn13G2 HBTs rather than sg13_lv_nmos devices. At the 0.5 mA a
+The tank pair uses npn13G2 HBTs rather than sg13_lv_nmos devices. At the 0.6 mA a
 side that the pair carries, an HBT gives gm = Ic/VT, two to three times what an NMOS
 gives at the same current, and the smallest npn13G2 (Nx 1) adds little capacitance
-to a tank whose total is only about 60 fF a side. The pair's negative resistance
+to a tank whose total is only about 80 fF a side. The pair's negative resistance
 therefore holds its value close to 60 GHz. The
 buffer uses the same device for the same reason: it loads the tank lightly while
 giving gain at 60 GHz.
@@ -29,20 +31,29 @@ The price is breakdown. The specification allows no HBT more than 1.5 V from
 collector to emitter at fast process, 125 C and 1.32 V. In the oscillator pair each
 emitter follows the higher base, so the collector-emitter voltage stays near Vbe. In
 the buffer it reaches about Vbe plus the peak output swing a side plus the tank's, so
-the output swing is what the limit bounds. The buffer's tail (16 fingers, about
-0.8 mA) gives at least 0.36 Vpp at every corner (slow is the lowest) and keeps
-every base-collector junction within 0.5 V of forward bias (0.491 V at fast, the
-tightest). The lock bench gives a highest collector-emitter voltage of 1.002 V at
-fast and 125 C.
+the output swing is what the limit bounds. The buffer's tail (14 fingers, about
+0.7 mA) gives at least 322 mVpp at every corner (slow at 20.5 GHz is the lowest)
+and keeps every base-collector junction within 0.5 V of forward bias (0.481 V at
+fast, the tightest). The lock bench gives a highest collector-emitter voltage of
+0.974 V at fast and 125 C.
+
+At 60 GHz the pair gives far less than its direct-current conductance. With
+0.9 mA the two HBTs alone give -2.9 mS differential at slow, -4.5 mS at typical
+and -6.2 mS at fast, against -6.6 mS that gm alone would give at slow, because
+the base resistance and the charge of a lightly biased HBT take their share. At
+slow this barely covered the tank's 2.9 mS of loss, so the tail carries about
+1.2 mA (see the note on the oscillator that does not start at slow on the
+extracted core).
 
 Operation
 ---------
 
 en low holds the bias nodes at vss and turns off the tails and the generator; the
-bias then draws about 2 uA besides ibias (bias bench). After en rises, the bias
-settles in 2.0 to 4.6 ns over the corners (lock and bias benches), and the
-oscillator starts and locks 1.9 ns after enable at typical and 4.2 ns after it at
-slow (lock bench).
+bias then draws about 2 uA besides ibias (bias bench). After en rises, the
+oscillator tail reaches half its current in 0.64 to 1.18 ns (bias bench), the
+generator's bias vb_hg settles in 2.7 to 5.9 ns (lock bench), and the oscillator
+starts and locks 3.3 ns after enable at typical and 4.5 ns after it at slow (lock
+bench).
 vb_hg comes from a feedback amplifier around a replica of the generator device; the
 bias_loop bench opens its loop with the generator gates as the load.
 
@@ -52,38 +63,37 @@ capacitor and the coil, where the impedance is near the source's 25 ohm, so the
 bias resistor does not damp the resonance. The buffer's base-collector
 capacitance is cancelled by the base-collector junctions of two unused npn13G2
 cross-connected from each base to the other collector. They follow the HBT's
-corner, so the tank's loaded Q stays between 3.2 and 5.4 at every corner and
-crossing (tank bench).
+corner, so the tank's loaded Q at code 3 stays between 2.9 and 3.7 at every corner
+(tank bench, schematic with the drawn core's wire loads).
 
 The trim code is static and is changed only while en is low. Code 0 gives the
-highest frequency. At typical the free-running frequencies are 65.07, 62.58,
-59.64 and 57.21 GHz at codes 0 to 3 (lock bench). Under drive the locked band
+highest frequency. At typical the free-running frequencies are 65.34, 62.97,
+60.07 and 58.20 GHz at codes 0 to 3 (lock bench). Under drive the locked band
 sits 2 to 2.5 GHz below the free-running frequency, so the code to set is the
-one whose free-running frequency lies nearest 62.5 GHz: code 1 at typical, code
-0 at slow and slow_cold, and code 2 at fast (lock bench). An integrator that
+one whose free-running frequency lies nearest 62.5 GHz: code 1 at typical and
+slow_cold, code 0 at slow, and code 3 at fast (lock bench). An integrator that
 cannot measure the free-running frequency sets the code by process corner in
 the same way.
 
 Figures at typical
 ------------------
 
-=====================================  ==========  ============================
-figure                                 value       bench
-=====================================  ==========  ============================
-worst drift over 19.5 to 20.5 GHz      0.94 deg    lock
-HRR1, worse output leg                 53.14 dBc   lock
-HRR2, worse leg                        38.81 dBc   lock
-HRR2, worst of 20 mismatch samples     37.82 dBc   mismatch
-differential output, lowest input      790 mVpp    lock
-enable to started and locked           1.899 ns    lock
-supply power, locked at 20.0 GHz       7.73 mW     lock
-third-harmonic drain current a side    431 uA      hg
-injection ratio K                      0.41        inject
-loaded tank Q, codes 0 and 3           5.2, 3.6    tank
-=====================================  ==========  ============================
+=====================================  ==========  ===========================
+figure                                 value       bench, netlist
+=====================================  ==========  ===========================
+worst drift over 19.5 to 20.5 GHz      0.82 deg    lock, extracted
+HRR1, worse output leg                 57.75 dBc   lock, extracted
+HRR2, worse leg                        43.35 dBc   lock, extracted
+HRR2, worst of 20 mismatch samples     42.03 dBc   mismatch, schematic
+differential output, lowest input      739 mVpp    lock, extracted
+enable to started and locked           3.324 ns    lock, extracted
+supply power, locked at 20.0 GHz       6.76 mW     lock, extracted
+third-harmonic drain current a side    507 uA      hg, schematic
+injection ratio K                      0.36        inject, schematic
+loaded tank Q, code 3                  3.33        tank, schematic
+=====================================  ==========  ===========================
 
-All of these come from the schematic, in the signoff run of this version. The
-README gives the same rows at every corner.
+The README gives the same rows at every corner.
 
 .. figure:: plots/lock_typical.png
 
@@ -93,9 +103,9 @@ README gives the same rows at every corner.
 
 .. figure:: plots/tripler_core_layout.png
 
-   The drawn core (generator, cascode, oscillator with trim, bias), 105 by
+   The drawn core (generator, cascode, oscillator with trim, bias), 108 by
    106 um. The image is generated by doc/plots/layout_plot.py from the built GDS.
 
-The binding rows are not yet judged on the extracted core, and the injection
-ratio and bias settling rows of the project miss. signoff/pending lists each
-open row with its figure.
+The project's rows on the injection ratio, the bias settling time and the
+loaded Q at code 3 miss, and the model and the control logic are not built.
+signoff/pending lists each open row with its figure.

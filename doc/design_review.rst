@@ -6,8 +6,8 @@ specification and the plan, a second review of the plan added cases S1 to S3, an
 the corner plan (see the corner plan) was reviewed the same way, which added C1 to C5.
 Each finding below gives the failing case, its severity, the fix taken into the
 plan or the design, and the test or run that covers it. Results are from the
-schematic, in the signoff run inside .ci/run on a clean clone of this version,
-unless another run is named.
+signoff runs of this version, the whole IP on the extracted core and the blocks
+on the schematic, unless another run is named.
 
 Findings
 --------
@@ -27,10 +27,11 @@ Findings
      - blocks the specification
      - K budgeted at the tank nodes; the x nodes made parallel-resonant at
        60 GHz by the notch; gate coils raise the injection (C3)
-     - inject bench prints Iinj, Iosc and K: K = 0.41 at typical, 0.37 at slow,
-       0.54 at slow_cold and 0.36 at fast, below the plan's 0.5 (row
-       injection_ratio, open after three attempts). The band locks at every
-       corner all the same (locked_band 0.94 to 2.14 deg). The model bench's
+     - inject bench prints Iinj, Iosc and K: K = 0.36 at typical, 0.31 at slow,
+       0.44 at slow_cold and 0.32 at fast, below the plan's 0.5 (row
+       injection_ratio, open after three attempts; the 1.2 mA tail that the
+       extracted core needs at slow lowered it). The band locks at every corner
+       all the same (locked_band 0.82 to 4.93 deg, extracted). The model bench's
        edge search is not built
    * - R2
      - a single-ended notch resonates the x nodes in common mode near 40 GHz
@@ -44,9 +45,9 @@ Findings
      - blocks the specification
      - class C at about 90 uA quiescent, bias from a threshold-tracking replica
      - hg bench: quiescent 76 to 97 uA a side (row generator_quiescent, met),
-       0.72 to 1.05 mA under drive, third harmonic 224 to 302 uA (row
-       generator_third, met against the project's 200 uA; the plan's 0.6 mA is not
-       reached, see the note on the injection ratio)
+       third harmonic 425 to 524 uA with the gate coils (row generator_third, met
+       against the project's 200 uA; the plan's 0.6 mA is not reached, see the
+       note on the injection ratio)
    * - R4
      - a dead oscillator driven by the injected harmonic alone passes the lock and
        swing rows
@@ -55,8 +56,9 @@ Findings
        free-running start and the lock. The lock bench gives no drift or t_lock at a
        code whose free-running run did not start, and no HRR or swing from a run
        that is not locked (tripler.figures.band_figures)
-     - planted fault osc_tail_off (vb_osc tied to vss) must fail freerun_amplitude
-       (faults check); pytest cases of band_figures. The case also occurs for real
+     - planted fault core_enable_to_vss (the core's en pin wired to vss at the top
+       level) fails freerun_amplitude (faults check, caught); pytest cases of
+       band_figures. The case also occurs for real
        at slow and slow_cold, where the drift reads locked; the lock bench at slow
        (signoff sim, lock bench) now prints no drift or t_lock there
    * - R5
@@ -70,9 +72,9 @@ Findings
      - 0.5 pC through the 100 uA reference takes 3.6 to 5 ns at enable
      - blocks the specification
      - vb_hg from a driver with gain; Rb 500 ohm with 1 pF; Rg Cc 0.23 ns
-     - lock bench: started and locked 1.57 to 4.23 ns after enable over the
-       corners (row startup, met at every corner); vb_hg settles in 2.1 to
-       4.6 ns. The project's 1 ns settling rows (bias_settling, bias_start) miss
+     - lock bench, extracted: started and locked 2.48 to 4.49 ns after enable over
+       the corners (row startup, met at every corner); vb_hg settles in 2.7 to
+       5.9 ns. The project's 1 ns settling rows (bias_settling, bias_start) miss
        at every corner and are open, with four recorded attempts in the note on
        bias settling. The vb_hg driver's loop is a bench of its own (bias_loop,
        phase margin 45.5 to 51.7 deg), and the bias bench shows each self-biased
@@ -86,29 +88,31 @@ Findings
    * - R8
      - at slow_cold the HBT Vbe leaves the tail about 0.12 V
      - costs margin
-     - Nx 1, tail of 18 fingers (about 1 mA) at l = 0.5 um
-     - lock bench from enable with no input: code 0 starts 2.98 ns after enable at
-       slow_cold and 4.23 ns after it at slow. The tail's Vds was not printed, so the
-       saturation margin at 0.1 V is shown only by the start
+     - Nx 1, tail of 120 um (about 1.2 mA) at l = 0.5 um
+     - lock bench from enable with no input, extracted: code 1 starts 2.48 ns after
+       enable at slow_cold and code 0 4.49 ns after it at slow. The tail's Vds was
+       not printed, so the saturation margin at 0.1 V is shown only by the start
    * - R9
      - a 1.5 mA buffer tail forward-biases the base-collector junction by 0.7 V
      - costs margin
      - buffer tail 12 fingers, about 0.6 mA
-     - lock bench prints vbc_max_v: 0.243 V at typical, 0.409 V at fast (row
-       hbt_vbc, met); buf bench 0.30 to 0.42 V (row buffer_vbc, met)
+     - lock bench prints vbc_max_v: 0.347 V at typical, 0.481 V at fast, extracted
+       (row hbt_vbc, met; the buffer's tail is now 14 fingers, about 0.7 mA); buf
+       bench 0.29 to 0.42 V (row buffer_vbc, met)
    * - R10
      - switch loss lowers the loaded Q at the high trim codes
      - costs margin
      - Q taken for each code from a tank run with every load
-     - tank bench (phase slope at the peak): with the buffer neutralised, Q at
-       code 3 is 3.60 at typical, 3.21 at slow, 3.34 at slow_cold and 4.14 at
-       fast (row tank_q), and 3.56 to 3.65 at the crossings (make crossings)
+     - tank bench (phase slope at the peak), schematic with the drawn core's wire
+       loads: Q at code 3 is 3.33 at typical, 2.93 at slow, 2.95 at slow_cold and
+       3.67 at fast (row tank_q, open: the larger trim MSB that fast's band needs
+       kept its switch, and a wider switch cost slow's band)
    * - R11
      - drive strength moves K by 2.6 times over the corners, past 1 at fast
      - blocks the specification
      - K between 0.5 and 0.9 at every corner; bias tracks threshold
-     - inject bench: K 0.36 to 0.54 over the corners and 0.30 to 0.54 at the
-       crossings, never near 1. The model refusing K of 1 or more is not built yet
+     - inject bench: K 0.31 to 0.44 over the corners, never near 1 (crossings in
+       the corner crossings document). The model refusing K of 1 or more is not built yet
    * - R12
      - the runs start with en low and the HBTs at zero current, where self-heating
        stalled ngspice at -40 C
@@ -124,16 +128,17 @@ Findings
      - blocks CI on 2 cores
      - code from short free-running runs, then three long runs; faults aim at the
        freerun bench
-     - CI on 8 cores: 16.2 minutes of wall time, 90 CPU minutes (see the end of this document)
+     - CI on 8 cores: CI_WALL minutes of wall time, CI_CPU CPU minutes (see the end of
+       this document)
    * - R14
      - a listed parent hides its children's layout
      - blocks the specification
      - once drawn, tripler_core replaces its four leaves in the cell list
      - the core is drawn (layout/tripler_core.tcl) and passes DRC, LVS and its
-       own row in signoff/tripler_core.toml, but the extracted core does not yet
-       start at slow, so tripler.toml still lists the leaves and the binding rows
-       print schematic (pending under drawn_core; see the note on the extracted
-       core)
+       own row in signoff/tripler_core.toml; in signoff/tripler.toml the lock and
+       freerun benches list tripler_core with its layout, and the leaves stay
+       listed only for the mismatch bench, which the specification holds on the
+       schematic
    * - S1
      - an edge search bracketed narrower than the tolerance cannot fail
        model_edges
@@ -156,15 +161,17 @@ Findings
      - blocks the specification
      - the lock bench instantiates the extracted tripler_core once drawn; the rows
        count only when tagged extracted
-     - not built yet: on the pending list under drawn_core; the lock bench tags
-       its figures schematic today
+     - the lock bench reads its netlist and tags its figures extracted when the
+       core in it is flat; every binding row of signoff/tripler.toml but HRR2
+       under mismatch prints extracted in this version
    * - C1
      - the corner spread at one code is about 8 GHz (slow 60.4 GHz, fast about
        68.5 GHz at code 0), not 6.3 GHz, so four codes 2.1 GHz apart leave fast
        2.2 GHz off and need fL of 3.75 to 4.0 GHz
      - blocks the specification
-     - trim step widened to about 2.9 GHz (2.6 and 3.7 um trim capacitors), tank
-       coils 90 pH to centre the codes, codes ranked against 62.5 GHz
+     - trim step widened to about 2.9 GHz (2.6 and 3.7 um trim capacitors, the
+       MSB later 3.85 um for the extracted core), tank coils 90 pH and 77 pH on
+       the extracted core, codes ranked against 62.5 GHz
      - lock bench at every corner: the free-running frequency of each code and
        the code taken (README results)
    * - C2
@@ -204,10 +211,11 @@ Findings
 CI time
 -------
 
-The whole of .ci/run on a clean clone of this version, on 8 cores, took 16.2
-minutes of wall time and 90 minutes of CPU time (user and system, from the
-shell's time). The spec check of signoff/tripler.toml took 859 s and its
-planted fault 72 s, and signoff/tripler_core.toml took under half a minute, as
-signoff reported them. The gate coils and the larger tails made each whole-IP
-run slower, and the lock bench now runs two ngspice processes at once within a
-corner. On 2 cores the CPU time alone needs at least 45 minutes.
+The whole of .ci/run on a clean clone of this version, on 8 cores, took CI_WALL
+minutes of wall time and CI_CPU minutes of CPU time (user and system, from the
+shell's time). In the work tree the spec check of signoff/tripler.toml took
+1012 s and its planted fault 63 s, signoff/tripler_blocks.toml 49 s and
+signoff/tripler_core.toml under half a minute, as signoff reported them. The
+whole-IP benches simulate the extracted core with its parallel fingers joined;
+with Magic's finger-by-finger netlist each run took about three times as
+long (251 s against 82 s for the free-running deck at typical).

@@ -195,27 +195,27 @@ proc pairrow {w l nf x y gap {under 0}} {
 proc bias {x0 ytop reserved} {
     global btrack bspan
     set devices {
-        M2  p en_n en vdd 2 0.13 1        M4  p en_d en_n vdd 4 0.13 1
-        M6  p kick en_d vdd 8 0.13 2      M8  p hold_d en_n vdd 1 1 1
+        M2  p en_n en vdd 8 0.13 2        M4  p en_d en_n vdd 12 0.13 3
+        M6  p kick en_d vdd 24 0.13 6     M8  p hold_d en_n vdd 1 1 1
         M10 p hold hold_d vdd 1 1 1       M12 p hold_n hold vdd 1 0.13 1
         M17 p diode_sw vss vdd 4 0.13 1   M18 p pmirror pmirror diode_sw 10 0.25 2
         M20 p pmirror hold_n pmirror_kick 2 0.13 1
         M21 p pmirror_kick hold vdd 0.5 0.13 1
-        M22 p osc_sw en_n vdd 8 0.13 2    M23 p vb_osc pmirror osc_sw 18 0.25 4
+        M22 p osc_sw en_n vdd 16 0.13 4   M23 p vb_osc pmirror osc_sw 36 0.25 8
         M26 p buf_sw en_n vdd 8 0.13 2    M27 p vb_buf pmirror buf_sw 18 0.25 4
         M34 p amp_mirror amp_mirror vdd 4 0.13 2
         M35 p amp_out amp_mirror vdd 4 0.13 2
         M36 p amp_out en_d vdd 4 0.13 1   M38 p amp_out hold_n amp_kick 2 0.13 1
         M39 p amp_kick hold vdd 0.5 0.13 1
         M40 p vb_hg amp_out vdd 12 0.13 6
-        M1  n en_n en vss 1 0.13 1        M3  n en_d en_n vss 2 0.13 1
-        M5  n kick en_d vss 4 0.13 1      M7  n hold_d en_n vss 0.5 1 1
+        M1  n en_n en vss 4 0.13 2        M3  n en_d en_n vss 6 0.13 3
+        M5  n kick en_d vss 12 0.13 3     M7  n hold_d en_n vss 0.5 1 1
         M9  n hold hold_d vss 0.5 1 1     M11 n hold_n hold vss 0.5 0.13 1
         M13 n ibias ibias vss 10 0.5 2    M14 n mirror_sw ibias vss 5 0.5 1
         M15 n pmirror en_d mirror_sw 4 0.13 1
         M16 n pmirror ibias vss 0.3 1 1
         M19 n pmirror hold pmirror_kick 2 0.13 1
-        M24 n vb_osc vb_osc vss 10 0.5 2  M25 n vb_osc en_n vss 2 0.13 1
+        M24 n vb_osc vb_osc vss 20 0.5 4  M25 n vb_osc en_n vss 2 0.13 1
         M28 n vb_buf vb_buf vss 10 0.5 2  M29 n vb_buf en_n vss 2 0.13 1
         M30 n amp_d1 vb_hg vss 24 0.13 6  M31 n amp_d2 ibias vss 1.8 0.5 1
         M32 n amp_mirror en_d amp_d1 4 0.13 1
@@ -224,7 +224,7 @@ proc bias {x0 ytop reserved} {
         M41 n sink_sw ibias vss 5.4 0.5 3 M42 n vb_hg en_d sink_sw 12 0.13 3
         M43 n vb_hg en_n vss 2 0.13 1
     }
-    set capacitors {pmirror_kick kick 6 amp_kick kick 10 miller amp_out 3.5}
+    set capacitors {pmirror_kick kick 5.2 amp_kick kick 10 miller amp_out 3.5}
     set nets {vdd en en_n en_d pmirror_kick amp_kick miller kick amp_out hold_d hold hold_n
               ibias mirror_sw pmirror diode_sw osc_sw buf_sw vb_buf amp_mirror amp_d1 amp_d2
               sink_sw vb_hg vb_osc vss}
@@ -371,7 +371,7 @@ set span(gp) {-10.05 10.05}; set span(xp) {-12.9 20.05}; set span(gcp) {-20.75 7
 
 # gn's stubs climb further than gp's, so its track is cut back to keep the pair level
 set span(gn) {-8.2 8.2}
-set track(vb_osc) 35.4; set track(trim0) 36.2; set track(trim1) 37.0
+set track(vb_osc) 35.8; set track(trim0) 36.6; set track(trim1) 37.4
 set edge -33.0
 
 # generator pair M3 and M4, two halves each, on a common centroid
@@ -423,8 +423,8 @@ wire metal5 [expr {-$tankx(tp) - 0.3}] $bridge(tp) [expr {$tankx(tp) + 0.3}] $br
 wire metal5 [expr {-$tankx(tn) - 0.3}] $bridge(tn) [expr {$tankx(tn) + 0.3}] $bridge(tn) 0.5
 
 # oscillator tail M7 under the symmetry axis
-set tail [mos sg13_lv_nmos 5 0.5 18 0 31.5]
-foreach i {2 6} { gatestub [lindex [dict get $tail sources] $i] [dict get $tail gate] $track(vb_osc) }
+set tail [mos sg13_lv_nmos 6 0.5 20 0 32.0]
+foreach i {3 6} { gatestub [lindex [dict get $tail sources] $i] [dict get $tail gate] $track(vb_osc) }
 set legs [dict get $tail sources]
 
 foreach s {-1 1} {
@@ -468,7 +468,7 @@ foreach s {-1 1} {
 
     # trim: switches beside the tail, capacitors beside the HBTs, holding resistors between them
     # Each capacitor sits nearer the axis than its switch, and the switch's stub still lands on its bottom plate.
-    foreach {code fingers column cap plate res} {0 3 10.5 2.6 9.4 13.0 1 6 16.0 3.7 14.6 19.0} {
+    foreach {code fingers column cap plate res} {0 3 10.5 2.6 9.4 13.0 1 6 16.0 3.85 14.6 19.0} {
         set x [expr {$s * $column}]
         set switch [mos sg13_lv_nmos 2 0.13 $fingers $x 31.5 $flip]
         lappend legs {*}[dict get $switch sources]

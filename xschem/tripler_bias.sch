@@ -12,37 +12,37 @@ C {opin.sym} -400 -940 0 0 {name=p5 lab=vb_buf}
 C {iopin.sym} -400 -900 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -860 0 0 {name=p7 lab=vss}
 T {enable buffers} -40 -890 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -800 0 0 {name=M1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -830 0 1 {name=l1 lab=en_n}
 C {lab_pin.sym} -20 -800 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 -770 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -800 0 1 {name=l4 lab=vss}
-T {input inverter, light load on the kit cell} -60 -750 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 -800 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input inverter, about 12 ff on the kit cell} -60 -750 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -800 0 0 {name=M2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -830 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 300 -800 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 340 -770 0 1 {name=l7 lab=en_n}
 C {lab_pin.sym} 340 -800 0 1 {name=l8 lab=vdd}
 T {input inverter, 2x for even edges} 260 -750 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -800 0 0 {name=M3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -800 0 0 {name=M3 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -830 0 1 {name=l9 lab=en_d}
 C {lab_pin.sym} 620 -800 0 0 {name=l10 lab=en_n}
 C {lab_pin.sym} 660 -770 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 660 -800 0 1 {name=l12 lab=vss}
-T {drives the switch gates} 580 -750 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 -800 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives the switch gates and the kick stage, fan-out near 4} 580 -750 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -800 0 0 {name=M4 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -830 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 940 -800 0 0 {name=l14 lab=en_n}
 C {lab_pin.sym} 980 -770 0 1 {name=l15 lab=en_d}
 C {lab_pin.sym} 980 -800 0 1 {name=l16 lab=vdd}
-T {drives the switch gates} 900 -750 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -800 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the switch gates and the kick stage, fan-out near 4} 900 -750 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -800 0 0 {name=M5 l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -830 0 1 {name=l17 lab=kick}
 C {lab_pin.sym} 1260 -800 0 0 {name=l18 lab=en_d}
 C {lab_pin.sym} 1300 -770 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1300 -800 0 1 {name=l20 lab=vss}
-T {pulls both kick caps down at enable} 1220 -750 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pulls both kick caps down at enable, about 0.2 pf} 1220 -750 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -800 0 0 {name=M6 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -830 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1580 -800 0 0 {name=l22 lab=en_d}
 C {lab_pin.sym} 1620 -770 0 1 {name=l23 lab=kick}
@@ -121,10 +121,10 @@ C {lab_pin.sym} 1580 -140 0 0 {name=l70 lab=pmirror}
 C {lab_pin.sym} 1620 -110 0 1 {name=l71 lab=pmirror}
 C {lab_pin.sym} 1620 -140 0 1 {name=l72 lab=vdd}
 T {master diode, 50 uA} 1540 -90 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 0 80 0 0 {name=C1 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 80 0 0 {name=C1 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 50 0 1 {name=l73 lab=pmirror_kick}
 C {lab_pin.sym} 0 110 0 1 {name=l74 lab=kick}
-T {kick pulls pmirror to its operating point} -60 130 0 0 0.18 0.18 {}
+T {kick pulls pmirror near its operating point, a little short of it at every corner} -60 130 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 80 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 50 0 1 {name=l75 lab=pmirror}
 C {lab_pin.sym} 300 80 0 0 {name=l76 lab=hold}
@@ -144,24 +144,24 @@ C {lab_pin.sym} 980 110 0 1 {name=l85 lab=pmirror_kick}
 C {lab_pin.sym} 980 80 0 1 {name=l86 lab=vdd}
 T {parks the released kick cap} 900 130 0 0 0.18 0.18 {}
 T {tail references} -40 430 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M22 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M22 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l88 lab=en_n}
 C {lab_pin.sym} 20 550 0 1 {name=l89 lab=osc_sw}
 C {lab_pin.sym} 20 520 0 1 {name=l90 lab=vdd}
 T {cuts the branch with en low} -60 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=M23 l=0.25u w=18u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 520 0 0 {name=M23 l=0.25u w=36u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 490 0 1 {name=l91 lab=osc_sw}
 C {lab_pin.sym} 300 520 0 0 {name=l92 lab=pmirror}
 C {lab_pin.sym} 340 550 0 1 {name=l93 lab=vb_osc}
 C {lab_pin.sym} 340 520 0 1 {name=l94 lab=vdd}
-T {2x master, 18u gives 100 uA at typical} 260 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=M24 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4x master, 36u gives 200 ua at typical, twice the charging current of the tail gate} 260 570 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=M24 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 1 {name=l95 lab=vb_osc}
 C {lab_pin.sym} 620 520 0 0 {name=l96 lab=vb_osc}
 C {lab_pin.sym} 660 550 0 1 {name=l97 lab=vss}
 C {lab_pin.sym} 660 520 0 1 {name=l98 lab=vss}
-T {reference of 2 units, 100 uA} 580 570 0 0 0.18 0.18 {}
+T {reference of 4 units, 200 ua} 580 570 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=M25 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 1 {name=l99 lab=vb_osc}
 C {lab_pin.sym} 940 520 0 0 {name=l100 lab=en_n}

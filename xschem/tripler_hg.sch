@@ -7,7 +7,7 @@ E {}
 T {class c pair: 120u, resonated at 20 ghz by the external gate coil} 40 -200 0 0 0.2 0.2 {}
 T {1 pf: 8 ohm at 20 ghz in series with the gate coil} -380 -200 0 0 0.2 0.2 {}
 T {500 ohm at the coil's low end, where the node sits near 25 ohm: there it does not damp the gate resonance} -380 120 0 0 0.2 0.2 {}
-T {wire load estimate} 360 -200 0 0 0.2 0.2 {}
+T {wire load of the drawn core, 41 ff (make wiring), most of it the finger metal of the generator and cascode} 360 -200 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=inp}
 C {iopin.sym} -600 -280 0 0 {name=p2 lab=inn}
 C {iopin.sym} -600 -260 0 0 {name=p3 lab=cp}
@@ -40,9 +40,9 @@ C {lab_pin.sym} 220 -130 0 1 {name=l13 lab=xn}
 C {lab_pin.sym} 180 -100 0 0 {name=l14 lab=gn}
 C {lab_pin.sym} 220 -70 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 220 -100 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 -100 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 400 -100 0 0 {name=C3 model=cparasitic C=41f spiceprefix=X}
 C {lab_pin.sym} 400 -130 0 0 {name=l17 lab=xp}
 C {lab_pin.sym} 400 -70 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 -100 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 500 -100 0 0 {name=C4 model=cparasitic C=41f spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 0 {name=l19 lab=xn}
 C {lab_pin.sym} 500 -70 0 0 {name=l20 lab=vss}

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {nx 1: smallest hbt, least capacitance on the tank} 40 -240 0 0 0.2 0.2 {}
-T {18 fingers of the bias unit, about 1 ma: starts at slow, code 0, within 4.3 ns of en} 40 120 0 0 0.2 0.2 {}
+T {6 units of the vb_osc reference, about 1.2 ma: the pair's 60 ghz conductance at slow makes up the tank loss only above about 1 ma} 40 120 0 0 0.2 0.2 {}
 T {trim lsb: 10 ff steps the tank by about 2.9 ghz at typical, a third of the corner spread} -380 -240 0 0 0.2 0.2 {}
-T {trim msb: twice the lsb, switch scaled with it} -380 120 0 0 0.2 0.2 {}
+T {trim msb: 2.2 times the lsb area, so code 3 at fast reaches down to 58.5 ghz input; switch scaled with it} -380 120 0 0 0.2 0.2 {}
 T {10 kohm holds each off switch drain at vss, so the swing never forward-biases it} -380 320 0 0 0.2 0.2 {}
-T {wire load estimate} 560 -240 0 0 0.2 0.2 {}
+T {wire load of the drawn core, 13 ff (make wiring)} 560 -240 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -300 0 0 {name=p1 lab=tp}
 C {iopin.sym} -700 -280 0 0 {name=p2 lab=tn}
 C {iopin.sym} -700 -260 0 0 {name=p3 lab=vb_osc}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=tn}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=tp}
 C {lab_pin.sym} 220 -70 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 -100 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M7 l=0.5u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M7 l=0.5u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 80 60 0 0 {name=l10 lab=vb_osc}
 C {lab_pin.sym} 120 90 0 1 {name=l11 lab=vss}
@@ -47,10 +47,10 @@ C {lab_pin.sym} -280 -30 0 1 {name=l21 lab=a0n}
 C {lab_pin.sym} -320 0 0 0 {name=l22 lab=trim0}
 C {lab_pin.sym} -280 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} -280 0 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=C3 model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -400 200 0 0 {name=C3 model=cap_cmim w=3.85e-6 l=3.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -400 170 0 0 {name=l25 lab=tp}
 C {lab_pin.sym} -400 230 0 0 {name=l26 lab=a1p}
-C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=C4 model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 200 0 0 {name=C4 model=cap_cmim w=3.85e-6 l=3.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 170 0 0 {name=l27 lab=tn}
 C {lab_pin.sym} -300 230 0 0 {name=l28 lab=a1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 300 0 0 {name=M3 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -75,9 +75,9 @@ C {lab_pin.sym} -600 230 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/rppd.sym} -560 200 0 0 {name=R4 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -560 170 0 0 {name=l43 lab=a1n}
 C {lab_pin.sym} -560 230 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=C5 model=cparasitic C=13f spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 0 {name=l45 lab=tp}
 C {lab_pin.sym} 600 -70 0 0 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 -100 0 0 {name=C6 model=cparasitic C=13f spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 0 {name=l47 lab=tn}
 C {lab_pin.sym} 700 -70 0 0 {name=l48 lab=vss}

@@ -28,16 +28,17 @@ wiring). About 9.8 fF a tank node and 35 fF an x node are the device
 generators' own metal. The redrawn core free-runs at 59.9, 58.0, 55.9 and
 54.1 GHz at typical.
 
-A first retune on the extracted core, tank coils of 77 pH in place of 90 pH,
-brought typical back to 65.2, 62.6, 60.0 and 58.1 GHz, fast to 66.2, 63.7 and
-61.6 GHz at codes 1 to 3, and slow_cold to 64.3 GHz at code 0 (lock bench's
-free-running runs on the extracted netlist, outside signoff). Slow did not start
-at code 0, and at typical the oscillator started about 0.5 ns later and its
-amplitude sagged from 430 to 357 mVpp while the bias settled, so the start
-figure moved from 1.7 to 3.5 ns. The lower tank inductance lowers the tank's
-parallel resistance, and with it the start-up margin that slow had. With six
-more tail fingers (24, about 1.3 mA) added to that netlist, slow's code 0 started
-at 60.95 GHz, 4.58 ns after enable, which leaves almost nothing of the 5 ns for
-locking. The binding rows therefore stay on the schematic in this version. The next step is the
-start at slow on the extracted core, which needs the faster bias and more loop
-gain or less tank loss, before the coils are retuned for good.
+The tank coils fell from 90 to 77 pH, which brought typical back to 65.3,
+63.0, 60.1 and 58.2 GHz at codes 0 to 3 on the extracted core. The lower coil
+lowers the tank's parallel resistance, and slow then no longer started at code
+0. That failure and its fix (a larger tail with a faster bias, a smaller buffer
+tail and a larger trim MSB) are in the note on the oscillator that does not
+start at slow on the extracted core. The leaves' wire-load estimates now carry
+the drawn core's wiring, 13 fF on each tank node and 41 fF on each x node, so
+that the schematic benches see the loads of the layout.
+
+The whole-IP benches simulate Magic's netlist with the parallel fingers of each
+device joined into one instance (layout/merge_fingers.py). Magic writes each
+finger as a device of its own, 210 in this core, and ngspice took 251 s for the
+free-running deck at typical on that netlist against 82 s on the joined one of
+52 devices, with the same frequency and amplitude to five digits.

@@ -24,3 +24,7 @@ about 8 GHz. The tank coils fell from 100 to 90 pH so that slow's code 0 sits
 high enough. The lock bench ranks the codes against 62.5 GHz, because under
 drive the band's centre sits 2 to 2.5 GHz below the free-running frequency.
 Which code each corner takes is in the README's results.
+
+On the extracted core the MSB grew to 3.85 um, so that fast's code 3 sits low
+enough for 19.5 GHz with the larger tail (see the note on the oscillator that
+does not start at slow on the extracted core).

@@ -28,7 +28,7 @@ lines = [text for text in log.read_text().splitlines() if text.startswith("trim_
 if len(lines) != 1:
     raise SystemExit(f"{log} holds {len(lines)} trim_code lines, not one: run `make sim-lock` again")
 try:
-    code = parse(lines[0])[1]
+    _, code, source = parse(lines[0])
 except ValueError as error:
     raise SystemExit(f"{log}: {error}")
 if code not in range(4):
@@ -63,6 +63,6 @@ spectrum.set_xlabel("frequency (GHz)")
 spectrum.set_ylabel("dBc, outp")
 spectrum.set_title("harmonics of the input")
 
-figure.suptitle(f"schematic, typical corner, trim code {code} (lock bench)", fontsize=9)
+figure.suptitle(f"{source}, typical corner, trim code {code} (lock bench)", fontsize=9)
 figure.tight_layout()
 figure.savefig(ROOT / "doc/plots/lock_typical.png")

@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tripler import read  # noqa: E402
+from tripler.figures import line, spur_figures  # noqa: E402
+from tripler.lock import phase_drift, worst_drift  # noqa: E402
+from tripler.spectrum import harmonics, hrr, worse_leg  # noqa: E402
+
+FIN = 20e9
+KIT_CELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+# the specification holds HRR2 under mismatch on the schematic, so the core's own
+# schematic level goes over the leaves that signoff supplies
+folder = Path(os.environ["SIGNOFF_DIR"])
+netlist = Path(os.environ["SIGNOFF_NETLIST"])
+if re.search(r"(?im)^\.subckt\s+tripler_core\b", netlist.read_text()):
+    raise SystemExit("the mismatch bench expects the core's leaves, not a core netlist")
+kit = "" if re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\b", netlist.read_text()) else f".include {KIT_CELLS}"
+(folder / "deck.sp").write_text("\n".join([
+    "* tripler mismatch sample",
+    f".include {os.environ['SIGNOFF_HEADER']}",
+    f".include {netlist}",
+    f".include {ROOT}/spice/tripler_core.spice",
+    kit,
+    f".include {ROOT}/bench/mismatch.sp",
+    ".end",
+    "",
+]))
+done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+(folder / "ngspice.log").write_text(done.stdout + done.stderr)
+if done.returncode or re.search(r"(?im)^(error|.*timestep too small|.*simulation\(s\) aborted)", done.stdout + done.stderr):
+    raise SystemExit(f"ngspice failed in {folder}")
+
+raw = read(folder / "mismatch.raw")
+try:
+    drift = worst_drift(phase_drift(raw.time, raw.trace("v(outp)") - raw.trace("v(outn)"), 3 * FIN))
+    print(line("drift_deg", drift, "schematic"))
+except ValueError as error:
+    print(f"no figure drift_deg: {error}")
+    drift = math.nan
+
+# spurs only from a locked sample
+legs = [harmonics(raw.time, raw.trace(name), FIN) for name in ("v(outp)", "v(outn)")]
+ratios = []
+for order in (1, 2):
+    try:
+        ratios.append(worse_leg(*(hrr(levels, order) for levels in legs)))
+    except ValueError as error:
+        print(f"HRR{order}: {error}")
+        ratios.append(math.nan)
+figures, withheld = spur_figures(drift, *ratios, run="the sample")
+for name, reason in withheld.items():
+    print(f"no figure {name}: {reason}")
+for name, value in figures.items():
+    print(line(name, value, "schematic"))

@@ -1,0 +1,24 @@
+Runs that stopped at their last time point
+==========================================
+
+Failure
+-------
+Four lock runs at slow on the extracted core stopped with "Timestep too small;
+time = 7.2e-09, timestep = 2.5e-25", each naming one of the oscillator's HBTs
+(lock bench's runs outside signoff). Every other point of those runs had
+converged.
+
+Cause
+-----
+The stop time was a whole multiple of the maximum step counted from a
+breakpoint of the noise sources, and the accumulated time fell short of it by
+a rounding residue. ngspice then took one last step of 2.5e-25 s, on which the
+HBT model with self-heating did not converge.
+
+Fix
+---
+Every transient stops 0.15 ps past its whole nanosecond (6.20015 ns and
+7.20015 ns), between the noise sources' time points, so the last step is a
+fraction of a picosecond. The measurement windows are unchanged. The runs that
+had stopped completed, and a run that did not stop gives the same figures to
+the printed digits.

@@ -2,7 +2,7 @@
 
 riser-tripler is a 60 GHz injection-locked frequency tripler IP in IHP SG13G2 for a short-range 60 GHz link chip. It takes the synthesizer's differential 20 GHz signal and delivers a 60 GHz output locked to three times the input. A class-C NMOS pair generates the third harmonic, a capacitively cross-coupled cascode rejects the even harmonics, and a differential notch across the generator drains removes the fundamental before the current is injected into an HBT cross-coupled oscillator. A tuned common-emitter buffer drives the next stage.
 
-This version holds lock over the whole 19.5 to 20.5 GHz input band at the four corners of the specification, with one trim code per corner, on schematic transistors. The core is drawn and passes DRC and LVS on its own, but the binding rows are not yet judged on the extracted core, whose wiring lowers the tank's frequency (see signoff/pending). The real-number model and the control logic are open, and signoff/pending lists each open row with its best figure.
+This version holds lock over the whole 19.5 to 20.5 GHz input band at the four corners of the specification, with one trim code per corner, on the extracted drawn core. The core (generator, cascode, oscillator with its trim, bias) is drawn in Magic, passes DRC and LVS, and every whole-IP bench simulates its extracted netlist with the notch, the buffer and the coils around it. The real-number model and the control logic are open, and signoff/pending lists each open row with its best figure.
 
 ## Block diagram
 
@@ -21,11 +21,11 @@ This version holds lock over the whole 19.5 to 20.5 GHz input band at the four c
 | tripler_hg | xschem/tripler_hg.sch | class-C pair (120 um each), 1 pF input capacitors, 500 ohm bias resistors at the low end of the gate coils |
 | tripler_cascode | xschem/tripler_cascode.sch | common-gate pair (40 um), gates to vdd through 1.2 kohm, 190 fF cross-coupling |
 | tripler_notch | xschem/tripler_notch.sch | 1.6 pF a leg and 14 fF; Lp (66 pH) is at the top level |
-| tripler_osc | xschem/tripler_osc.sch | npn13G2 pair, 18-finger tail (about 1 mA), 2-bit cap_cmim trim (about 2.9 GHz a step at typical) with NMOS switches |
-| tripler_buf | xschem/tripler_buf.sch | npn13G2 common-emitter pair, 16-finger tail, neutralised by the base-collector junctions of two unused npn13G2 |
+| tripler_osc | xschem/tripler_osc.sch | npn13G2 pair, 120 um tail (about 1.2 mA), 2-bit cap_cmim trim (1.9 to 2.9 GHz a step at typical) with NMOS switches |
+| tripler_buf | xschem/tripler_buf.sch | npn13G2 common-emitter pair, 14-finger tail (about 0.7 mA), neutralised by the base-collector junctions of two unused npn13G2 |
 | tripler_bias | xschem/tripler_bias.sch | mirrors from ibias, enable, and tripler_hgbias (xschem/tripler_hgbias.sch), the threshold-tracking driver for vb_hg |
-| tripler_core | spice/tripler_core.spice | generator, cascode, oscillator and bias (the part to be drawn) |
-| tripler | spice/tripler.spice | the whole IP: core, notch, buffer and the seven coils (gate coils 550 pH, tank coils 90 pH) |
+| tripler_core | spice/tripler_core.spice, layout/tripler_core.tcl | generator, cascode, oscillator and bias: the drawn core and its schematic level |
+| tripler | spice/tripler.spice | the whole IP: core, notch, buffer and the seven coils (gate coils 550 pH, tank coils 77 pH) |
 | coil | models/coil.spice | inductor with the series resistance for Q = 9 at 60 GHz |
 
 ## Ports
@@ -41,28 +41,29 @@ This version holds lock over the whole 19.5 to 20.5 GHz input band at the four c
 
 ## Results
 
-Every figure below comes from the schematic, in the `signoff run signoff/tripler.toml` inside `.ci/run` on a clean clone of this version (SIGNOFF OPEN, every failure on signoff/pending). The whole of `.ci/run` took 16.2 minutes of wall time and 90 CPU minutes on 8 cores. The lock bench picks the trim code at each corner from four free-running runs, the code whose free-running frequency lies nearest 62.5 GHz, and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
+The whole IP is judged on the extracted core in `signoff run signoff/tripler.toml`; its figures print `extracted`, meaning that the drawn core is Magic's extraction while the notch, the buffer and the coils, which the specification keeps outside the drawn core, stay schematic and lumped models (signoff's own table labels these rows schematic for that reason). HRR2 under mismatch is on the schematic, as the specification asks. Every figure below comes from the signoff runs of signoff/tripler.toml and signoff/tripler_blocks.toml on this version, in the work tree before the clean-clone run of `.ci/run`, whose timing is given under Sign-off. The lock bench picks the trim code at each corner from four free-running runs, the code whose free-running frequency lies nearest 62.5 GHz, and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
 
 | row | limit | typical | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
-| trim code taken | | 1 | 0 | 0 | 2 | |
-| free-running frequency at that code (GHz) | | 62.58 | 61.25 | 63.22 | 63.00 | |
-| drift at 20.0 GHz (deg) | at most 10 | 0.84 | 0.81 | 2.14 | 0.92 | met |
-| worst drift of the band (deg) | at most 10 | 0.94 | 1.50 | 2.14 | 2.00 | met |
-| HRR1 (dBc) | at least 25 | 53.14 | 60.09 | 44.20 | 50.16 | met |
-| HRR2, worst of 20 mismatch samples (dBc) | at least 30 | 37.82 | | | | met |
-| drift at 20.0 GHz, worst of 20 mismatch samples (deg) | at most 10 | 1.10 | | | | met |
-| differential output, lowest of the three inputs (mVpp) | at least 300 | 790.0 | 362.6 | 391.6 | 747.6 | met |
-| enable to started and locked (ns) | at most 5 | 1.899 | 4.227 | 3.610 | 1.570 | met |
-| core, buffer and bias power (mW) | at most 16 | 7.731 | | | | met |
-| highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 1.002 | met |
-| highest HBT base-collector forward voltage (V) | at most 0.5 | 0.340 | 0.223 | 0.262 | 0.491 | met |
-| vb_hg settled after enable (ns) | at most 1 | 2.947 | 4.597 | 3.947 | 2.097 | open |
-| vb_hg driver's loop phase margin (deg, bias_loop bench) | at least 45 | 46.2 | 46.2 | 51.7 | 45.5 | met |
-| generator, oscillator tail and buffer tail at half current after enable (ns, bias bench) | at most 5 | 1.74, 0.70, 0.70 | 2.36, 1.04, 1.03 | 3.24, 0.96, 0.96 | 1.31, 0.51, 0.50 | met |
-| injection ratio K (inject bench) | 0.5 to 0.9 | 0.41 | 0.37 | 0.54 | 0.36 | open |
+| trim code taken | | 1 | 0 | 1 | 3 | |
+| free-running frequency at that code (GHz) | | 62.97 | 60.96 | 62.02 | 61.55 | |
+| drift at 20.0 GHz (deg) | at most 10 | 0.56 | 0.41 | 1.33 | 0.46 | met |
+| worst drift of the band (deg) | at most 10 | 0.82 | 4.93 | 1.77 | 1.22 | met |
+| HRR1 (dBc) | at least 25 | 57.75 | 55.76 | 53.24 | 59.14 | met |
+| HRR2, worst of 20 mismatch samples (dBc, schematic) | at least 30 | 42.03 | | | | met |
+| drift at 20.0 GHz, worst of 20 mismatch samples (deg, schematic) | at most 10 | 0.70 | | | | met |
+| differential output, lowest of the three inputs (mVpp) | at least 300 | 739.3 | 322.5 | 345.1 | 745.9 | met |
+| enable to started and locked (ns) | at most 5 | 3.324 | 4.486 | 3.496 | 2.480 | met |
+| core, buffer and bias power (mW) | at most 16 | 6.757 | | | | met |
+| highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 0.974 | met |
+| highest HBT base-collector forward voltage (V) | at most 0.5 | 0.347 | 0.261 | 0.249 | 0.481 | met |
+| vb_hg settled after enable (ns) | at most 1 | 4.097 | 5.947 | 5.247 | 2.747 | open |
+| vb_hg driver's loop phase margin (deg, bias_loop bench, schematic) | at least 45 | 46.2 | 46.3 | 51.7 | 45.5 | met |
+| generator, oscillator tail and buffer tail at half current after enable (ns, bias bench, schematic) | at most 5 | 1.63, 0.86, 0.95 | 2.19, 1.18, 1.29 | 3.06, 1.12, 1.23 | 1.21, 0.64, 0.72 | met |
+| injection ratio K (inject bench, schematic) | 0.5 to 0.9 | 0.36 | 0.31 | 0.44 | 0.32 | open |
+| loaded tank Q at code 3 (tank bench, schematic) | at least 3 | 3.33 | 2.93 | 2.95 | 3.67 | open |
 
-The codes span about 8 GHz at one corner, and the free-running frequency at one code spreads by about as much between slow and fast, because every capacitance of the tank moves with the corner while the coils do not. Under drive the locked band sits 2 to 2.5 GHz below the free-running frequency. At slow only code 0 starts, and it starts late (4.2 ns after enable), mostly because the bias settles late there. The corner plan works these figures through Adler's relation, and the corner crossings document gives the runs at the crossings of the ranges.
+The codes span about 7 GHz at one corner, and the free-running frequency at one code spreads by about as much between slow and fast, because every capacitance of the tank moves with the corner while the coils do not. Under drive the locked band sits 2 to 2.5 GHz below the free-running frequency. At slow only code 0 starts, 4.5 ns after enable, and slow's band is the narrowest margin of the design: at 20.5 GHz it drifts 4.93 deg and gives 322.5 mVpp. The corner plan works these figures through Adler's relation, the notes on the extracted core and on its start at slow give the retune for the drawn core, and the corner crossings document gives the runs at the crossings of the ranges.
 
 ## Running it
 
@@ -70,14 +71,24 @@ Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem,
 
 ```
 make sim-lock          # the whole IP at the typical corner: code choice and the three inputs
-bash .ci/run           # installs the packages, builds the netlists, runs pytest and signoff
+bash .ci/run           # installs the packages, builds the netlists and the layout, runs pytest and signoff
 ```
 
-`make layout` draws the core in Magic and writes build/layout/tripler_core.mag and .gds, with the LVS schematic build/tripler_core_lvs.spice. `make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. The lock bench runs two ngspice processes at once within a corner, and TRIPLER_JOBS sets another count. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package. `make crossings` runs each block bench and the lock bench once at the crossings of the ranges, outside CI.
+`make layout` draws the core in Magic and writes build/layout/tripler_core.mag and .gds, the LVS schematic build/tripler_core_lvs.spice, and build/layout/tripler_core_sim.spice, signoff's extraction of the core (`signoff extract`) with the parallel fingers of each device joined by layout/merge_fingers.py. `make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), on signoff/tripler.toml or, for a block bench, signoff/tripler_blocks.toml, prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. The lock bench runs two ngspice processes at once within a corner, and TRIPLER_JOBS sets another count. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package. `make crossings` runs each block bench and the lock bench once at the crossings of the ranges, outside CI. `make check` runs pytest and the three sign-off configurations.
 
 ## Sign-off
 
-The project needs signoff, the sign-off tool installed on these machines. `signoff run signoff/tripler.toml` runs every bench at every corner and holds each figure to the specification's rows (signoff/tripler.limits.toml, a locked copy) and to the project's own rows (signoff/tripler.toml). Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which lists each open row with its reason and best figure, and each part not built yet. `signoff run signoff/tripler_core.toml` judges the drawn core alone (DRC, LVS and one row on the extracted core), and `make check` runs both.
+The project needs signoff, the sign-off tool installed on these machines. Only the last line SIGNOFF PASS of a run is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which lists each open row with its reason and best figure, and each part not built yet. Three configurations hold the design:
+
+| configuration | kind | judges |
+|---|---|---|
+| signoff/tripler.toml | models | the whole IP on the extracted core at every corner (lock, freerun), HRR2 under mismatch on the schematic (mismatch); the specification's rows (signoff/tripler.limits.toml, a locked copy) and the project's own |
+| signoff/tripler_blocks.toml | models | the leaf blocks on the schematic with the drawn core's wire loads (hg, inject, tank, buf, bias, bias_loop) |
+| signoff/tripler_core.toml | analog | the drawn core alone: DRC, LVS and one row on its extracted netlist |
+
+signoff/tripler.toml lists tripler_core with its layout and names build/layout/tripler_core_sim.spice as its extracted netlist. Magic writes every finger of a device as an instance of its own, 210 in this core; joined into 52 instances with m, the free-running deck ran in 82 s instead of 251 s at typical and gave the same frequency and amplitude to five digits. signoff checks that this netlist matches the schematic and holds Magic's capacitance. The leaves stay in its cell list for the mismatch bench, which puts the core's schematic level (spice/tripler_core.spice) over them.
+
+The clean-clone run of `.ci/run` on this version took CI_WALL minutes of wall time and CI_CPU CPU minutes on 8 cores.
 
 ## Layout
 
@@ -89,22 +100,22 @@ layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic devi
 
 | figure | value |
 |---|---|
-| size | 105.25 um x 106.27 um |
+| size | 107.65 um x 106.27 um |
 | DRC (kit's KLayout deck) | no violation |
-| LVS | 74 devices and 17 ports match |
-| wiring capacitance, all nets | 529.8 fF |
-| wiring capacitance on tp and tn | 12.95 fF and 12.46 fF |
+| LVS | LVS_LINE |
+| wiring capacitance, all nets | 557.6 fF |
+| wiring capacitance on tp and tn | 12.97 fF and 12.49 fF |
 | wiring capacitance between tp and tn | 0.81 fF |
 | wiring capacitance on xp and xn | 41.21 fF and 40.42 fF |
-| dc current into tp and tn, en high, no input | 0.810 mA (slow_cold) to 1.225 mA (fast), limit 0.6 to 1.6 mA |
+| dc current into tp and tn, en high, no input | TANK_LINE, limit 0.6 to 1.6 mA |
 
 ## Benches
 
 | bench | kind | what it does |
 |---|---|---|
-| lock | command, bench/lock.py | four free-running runs (input off, seeded source noise, enable at 0.2 ns, 6 ns past enable), then the three inputs at the chosen code to 7.2 ns, two ngspice runs at a time |
-| freerun | deck | the whole IP free-running at the nominal code; the target of the planted fault |
-| mismatch | deck and bench/hrr2.py | 20.0 GHz at the lock bench's trim code at typical, one mismatch sample a run; no HRR from an unlocked sample |
+| lock | command, bench/lock.py | four free-running runs (input off, seeded source noise, enable at 0.2 ns, 6 ns past enable), then the three inputs at the chosen code to 7.2 ns, two ngspice runs at a time; tags its figures extracted when the core in its netlist is flat |
+| freerun | deck | the whole IP free-running at the nominal code, on the extracted core; the target of the planted fault core_enable_to_vss |
+| mismatch | command, bench/mismatch.py and bench/mismatch.sp | 20.0 GHz at the lock bench's trim code at typical on the schematic core, one mismatch sample a run; no HRR from an unlocked sample |
 | hg | deck | generator behind 25 ohm legs into the cascode: quiescent current, current under drive, third harmonic |
 | inject | deck | x-node impedance at 20, 40 and 60 GHz, short-circuit injection current and K |
 | tank | deck | loaded tank Q at trim codes 0 and 3 with every load |
