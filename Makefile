@@ -10,7 +10,7 @@ CORE_LEAVES := tripler_hg tripler_cascode tripler_osc tripler_bias
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all deps netlists layout wiring test signoff signoff-blocks signoff-core check crossings clean
+.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings clean
 
 all: netlists
 
@@ -25,7 +25,7 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # the drawn core; Magic leaves EXTBlock out of its GDS, so it is added afterwards
-layout: build/layout/tripler_core.gds build/tripler_core_lvs.spice build/layout/tripler_core_sim.spice
+layout: build/layout/tripler_core.gds build/tripler_core_lvs.spice
 
 build/layout/tripler_core.gds: layout/tripler_core.tcl layout/extblock.py
 	@rm -f $@
@@ -40,13 +40,15 @@ build/tripler_core_lvs.spice: spice/tripler_core.spice $(CORE_LEAVES:%=build/xsc
 	  sed 1d spice/tripler_core.spice; } > $@
 
 # the netlist that the whole-IP benches simulate: signoff's extraction of the core with
-# the parallel fingers of each device joined
+# the parallel fingers of each device joined; it refuses a layout that does not match
+extracted: build/layout/tripler_core_sim.spice
+
 build/layout/tripler_core_sim.spice: build/layout/tripler_core.gds build/tripler_core_lvs.spice layout/merge_fingers.py
 	signoff extract signoff/tripler_core.toml tripler_core
 	python3 layout/merge_fingers.py build/extracted/tripler_core.spice $@
 
 # wiring capacitance of the extracted core, each p net beside its n twin
-wiring: layout
+wiring: extracted
 	python3 layout/wiring_report.py
 
 deps:
@@ -55,7 +57,7 @@ deps:
 test: deps
 	python3 -m pytest -q tests
 
-signoff: deps netlists layout
+signoff: deps netlists extracted
 	signoff run $(CONFIG)
 
 signoff-blocks: deps netlists
@@ -71,7 +73,7 @@ CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCHES := hg inject tank buf bias freerun lock
 BLOCK_BENCHES := hg inject tank buf bias bias_loop
 
-crossings: deps netlists layout
+crossings: deps netlists extracted
 	@mkdir -p build/crossings
 	$(MAKE) -j4 $(CROSSING_BENCHES:%=build/crossings/%.log)
 	grep -h "^row " $(CROSSING_BENCHES:%=build/crossings/%.log) | tee build/crossings/rows.txt
@@ -81,7 +83,7 @@ build/crossings/%.log: FORCE
 
 FORCE:
 
-sim-%: deps netlists layout
+sim-%: deps netlists extracted
 	signoff sim $(if $(filter $*,$(BLOCK_BENCHES)),signoff/tripler_blocks.toml,$(CONFIG)) $* --corner $(CORNER)
 
 clean:

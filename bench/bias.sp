@@ -23,7 +23,7 @@ xlgn cn gn coil l=550p
 
 * oscillator and buffer tails
 vtosc tosc 0 0.2
-xtosc tosc vb_osc 0 0 sg13_lv_nmos w=120u l=0.5u ng=20
+xtosc tosc vb_osc 0 0 sg13_lv_nmos w=114u l=0.5u ng=20
 vtbuf tbuf 0 0.3
 xtbuf tbuf vb_buf 0 0 sg13_lv_nmos w=70u l=0.5u ng=14
 

@@ -183,7 +183,7 @@ Drawn core
 The drawn core's wiring and its finger-by-finger devices add about 12 fF to each
 tank node, which the plan's coils did not allow for. The coils fell to 77 pH to
 put the codes back, which lowered the tank's parallel resistance, and slow's
-start then needed a tail of about 1.2 mA and a faster tail bias. The larger tail
+start then needed a tail of about 1.15 mA and a faster tail bias. The larger tail
 narrowed fast's band, which the trim MSB of 3.85 um moved back over the inputs at
 code 3. Fast now takes code 3 and slow_cold code 1. The notes on the extracted
 core and on its start at slow give the runs.

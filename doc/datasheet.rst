@@ -42,7 +42,7 @@ At 60 GHz the pair gives far less than its direct-current conductance. With
 and -6.2 mS at fast, against -6.6 mS that gm alone would give at slow, because
 the base resistance and the charge of a lightly biased HBT take their share. At
 slow this barely covered the tank's 2.9 mS of loss, so the tail carries about
-1.2 mA (see the note on the oscillator that does not start at slow on the
+1.15 mA (see the note on the oscillator that does not start at slow on the
 extracted core).
 
 Operation

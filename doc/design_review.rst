@@ -29,7 +29,7 @@ Findings
        60 GHz by the notch; gate coils raise the injection (C3)
      - inject bench prints Iinj, Iosc and K: K = 0.36 at typical, 0.31 at slow,
        0.44 at slow_cold and 0.32 at fast, below the plan's 0.5 (row
-       injection_ratio, open after three attempts; the 1.2 mA tail that the
+       injection_ratio, open after three attempts; the 1.15 mA tail that the
        extracted core needs at slow lowered it). The band locks at every corner
        all the same (locked_band 0.82 to 4.93 deg, extracted). The model bench's
        edge search is not built
@@ -88,7 +88,7 @@ Findings
    * - R8
      - at slow_cold the HBT Vbe leaves the tail about 0.12 V
      - costs margin
-     - Nx 1, tail of 120 um (about 1.2 mA) at l = 0.5 um
+     - Nx 1, tail of 114 um (about 1.15 mA) at l = 0.5 um
      - lock bench from enable with no input, extracted: code 1 starts 2.48 ns after
        enable at slow_cold and code 0 4.49 ns after it at slow. The tail's Vds was
        not printed, so the saturation margin at 0.1 V is shown only by the start

@@ -423,7 +423,7 @@ wire metal5 [expr {-$tankx(tp) - 0.3}] $bridge(tp) [expr {$tankx(tp) + 0.3}] $br
 wire metal5 [expr {-$tankx(tn) - 0.3}] $bridge(tn) [expr {$tankx(tn) + 0.3}] $bridge(tn) 0.5
 
 # oscillator tail M7 under the symmetry axis
-set tail [mos sg13_lv_nmos 6 0.5 20 0 32.0]
+set tail [mos sg13_lv_nmos 5.7 0.5 20 0 32.0]
 foreach i {3 6} { gatestub [lindex [dict get $tail sources] $i] [dict get $tail gate] $track(vb_osc) }
 set legs [dict get $tail sources]
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {nx 1: smallest hbt, least capacitance on the tank} 40 -240 0 0 0.2 0.2 {}
-T {6 units of the vb_osc reference, about 1.2 ma: the pair's 60 ghz conductance at slow makes up the tank loss only above about 1 ma} 40 120 0 0 0.2 0.2 {}
+T {5.7 units of the vb_osc reference, about 1.15 ma: the pair's 60 ghz conductance at slow makes up the tank loss only above about 1 ma} 40 120 0 0 0.2 0.2 {}
 T {trim lsb: 10 ff steps the tank by about 2.9 ghz at typical, a third of the corner spread} -380 -240 0 0 0.2 0.2 {}
 T {trim msb: 2.2 times the lsb area, so code 3 at fast reaches down to 58.5 ghz input; switch scaled with it} -380 120 0 0 0.2 0.2 {}
 T {10 kohm holds each off switch drain at vss, so the swing never forward-biases it} -380 320 0 0 0.2 0.2 {}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 220 -130 0 1 {name=l5 lab=tn}
 C {lab_pin.sym} 180 -100 0 0 {name=l6 lab=tp}
 C {lab_pin.sym} 220 -70 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 -100 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M7 l=0.5u w=120u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M7 l=0.5u w=114u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 30 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 80 60 0 0 {name=l10 lab=vb_osc}
 C {lab_pin.sym} 120 90 0 1 {name=l11 lab=vss}

@@ -41,7 +41,7 @@ about 2.5 ns, and the oscillator could only grow after that.
 
 Fix
 ---
-- The tail has 120 um (20 fingers of 6 um), about 1.2 mA.
+- The tail has 114 um (20 fingers of 5.7 um), about 1.15 mA.
 - The vb_osc reference carries 200 uA (4 units), which halves the charging time
   of the tail gate.
 - The enable chain was resized for a fan-out near 4 (the kick stage now 12 and
@@ -68,4 +68,11 @@ all on the extracted netlist with the other changes in place:
 - MSB of 4.0 um with a 2.8 um LSB put fast's code 3 at 60.7 GHz, where 20.5 GHz
   did not lock, and pulled slow's code 0 down to 60.75 GHz.
 
-The lock bench's figures at every corner are in the README.
+A tail of 120 um lifted the core's direct current into the tank nodes to
+1.62 mA at fast, past the 1.6 mA of the core's own row, so the tail was taken
+back to 114 um. In a variant of the extracted netlist that moved slow's start
+from 4.49 to 4.58 ns and its 20.5 GHz drift from 4.93 to 3.37 deg, and kept its
+output at 322 mVpp. The loaded Q at
+code 3 on the schematic falls to 2.93 at slow with the larger MSB and the drawn
+core's wire loads, and is on the pending list as well. The lock bench's figures
+at every corner are in the README.

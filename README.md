@@ -21,7 +21,7 @@ This version holds lock over the whole 19.5 to 20.5 GHz input band at the four c
 | tripler_hg | xschem/tripler_hg.sch | class-C pair (120 um each), 1 pF input capacitors, 500 ohm bias resistors at the low end of the gate coils |
 | tripler_cascode | xschem/tripler_cascode.sch | common-gate pair (40 um), gates to vdd through 1.2 kohm, 190 fF cross-coupling |
 | tripler_notch | xschem/tripler_notch.sch | 1.6 pF a leg and 14 fF; Lp (66 pH) is at the top level |
-| tripler_osc | xschem/tripler_osc.sch | npn13G2 pair, 120 um tail (about 1.2 mA), 2-bit cap_cmim trim (1.9 to 2.9 GHz a step at typical) with NMOS switches |
+| tripler_osc | xschem/tripler_osc.sch | npn13G2 pair, 114 um tail (about 1.15 mA), 2-bit cap_cmim trim (1.9 to 2.9 GHz a step at typical) with NMOS switches |
 | tripler_buf | xschem/tripler_buf.sch | npn13G2 common-emitter pair, 14-finger tail (about 0.7 mA), neutralised by the base-collector junctions of two unused npn13G2 |
 | tripler_bias | xschem/tripler_bias.sch | mirrors from ibias, enable, and tripler_hgbias (xschem/tripler_hgbias.sch), the threshold-tracking driver for vb_hg |
 | tripler_core | spice/tripler_core.spice, layout/tripler_core.tcl | generator, cascode, oscillator and bias: the drawn core and its schematic level |
@@ -74,7 +74,7 @@ make sim-lock          # the whole IP at the typical corner: code choice and the
 bash .ci/run           # installs the packages, builds the netlists and the layout, runs pytest and signoff
 ```
 
-`make layout` draws the core in Magic and writes build/layout/tripler_core.mag and .gds, the LVS schematic build/tripler_core_lvs.spice, and build/layout/tripler_core_sim.spice, signoff's extraction of the core (`signoff extract`) with the parallel fingers of each device joined by layout/merge_fingers.py. `make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), on signoff/tripler.toml or, for a block bench, signoff/tripler_blocks.toml, prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. The lock bench runs two ngspice processes at once within a corner, and TRIPLER_JOBS sets another count. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package. `make crossings` runs each block bench and the lock bench once at the crossings of the ranges, outside CI. `make check` runs pytest and the three sign-off configurations.
+`make layout` draws the core in Magic and writes build/layout/tripler_core.mag and .gds, with the LVS schematic build/tripler_core_lvs.spice. `make extracted` writes build/layout/tripler_core_sim.spice, signoff's extraction of the core (`signoff extract`, which refuses a layout that does not match) with the parallel fingers of each device joined by layout/merge_fingers.py. `make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), on signoff/tripler.toml or, for a block bench, signoff/tripler_blocks.toml, prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. The lock bench runs two ngspice processes at once within a corner, and TRIPLER_JOBS sets another count. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package. `make crossings` runs each block bench and the lock bench once at the crossings of the ranges, outside CI. `make check` runs pytest and the three sign-off configurations.
 
 ## Sign-off
 
@@ -102,14 +102,16 @@ layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic devi
 |---|---|
 | size | 107.65 um x 106.27 um |
 | DRC (kit's KLayout deck) | no violation |
-| LVS | LVS_LINE |
+| LVS | 74 devices and 17 ports match |
 | wiring capacitance, all nets | 557.6 fF |
 | wiring capacitance on tp and tn | 12.97 fF and 12.49 fF |
 | wiring capacitance between tp and tn | 0.81 fF |
 | wiring capacitance on xp and xn | 41.21 fF and 40.42 fF |
-| dc current into tp and tn, en high, no input | TANK_LINE, limit 0.6 to 1.6 mA |
+| dc current into tp and tn, en high, no input | 1.071 mA (slow_cold) to 1.622 mA (fast), limit 0.6 to 1.6 mA (open at fast) |
 
 ## Benches
+
+lock, freerun and mismatch are benches of signoff/tripler.toml, core is the bench of signoff/tripler_core.toml, and the others belong to signoff/tripler_blocks.toml.
 
 | bench | kind | what it does |
 |---|---|---|
@@ -122,6 +124,7 @@ layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic devi
 | buf | deck | buffer swing, base-collector and collector-emitter voltages, input capacitance |
 | bias | deck | bias currents, settling time, off current, and the time each branch takes to reach half its current |
 | bias_loop | deck | loop gain of the vb_hg driver, opened at its sense input by voltage and current injection, with the generator gates as the load: phase margin and unity-gain frequency |
+| core | deck | the drawn core alone with en high and no input: direct current into the tank nodes |
 
 ## Measurement package
 
