@@ -1,5 +1,5 @@
 tripler_bias start-up and quiescent bench
-.include ../models/coil.spice
+.include models/coil.spice
 
 * supplies and reference current
 vdd vdd 0 {vdd}

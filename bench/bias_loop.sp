@@ -1,5 +1,5 @@
 tripler_bias loop gain of the generator bias driver, opened at its sense input
-.include ../models/coil.spice
+.include models/coil.spice
 
 * the whole bias with en high gives the reference node at its operating point
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * tripler_buf driven at 60 GHz into its coil loads
-.include ../models/coil.spice
+.include models/coil.spice
 .param lb=122p vtank=0.2
 
 vdd vdd 0 {vdd}

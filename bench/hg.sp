@@ -1,5 +1,5 @@
 * tripler_hg behind 25 ohm legs, biased by tripler_bias, into the cascode
-.include ../models/coil.spice
+.include models/coil.spice
 .param ain=0.316
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * injection path: generator, cascode and notch into a tank held at vdd, and the oscillator's tail
-.include ../models/coil.spice
+.include models/coil.spice
 .param ain=0.316
 
 vdd vdd 0 {vdd}

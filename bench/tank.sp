@@ -1,5 +1,5 @@
 * tank with every load: oscillator pair with its tail off, cascode, generator, buffer and coils
-.include ../models/coil.spice
+.include models/coil.spice
 .param code1=0 code0=0
 
 vdd vdd 0 {vdd}

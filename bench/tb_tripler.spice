@@ -1,6 +1,6 @@
 * surroundings of the whole IP: source legs, reference current, enable, trim and loads
 
-.include ../spice/tripler.spice
+.include spice/tripler.spice
 
 .param fin=20g ain=0.316 code1=0 code0=1 t_en=0.2n noise=0.2m
 

@@ -1,6 +1,6 @@
 * riser-tripler: the whole IP, with the notch, the buffer and the seven coils
 
-.include ../models/coil.spice
+.include models/coil.spice
 
 .subckt tripler inp inn outp outn ibias en trim1 trim0 vdd vss
 xcore inp inn cp cn gp gn xp xn tp tn vb_buf ibias en trim1 trim0 vdd vss tripler_core

@@ -124,7 +124,7 @@ T {master diode, 50 uA} 1540 -90 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 0 80 0 0 {name=C1 model=cap_cmim w=5.2e-6 l=5.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 50 0 1 {name=l73 lab=pmirror_kick}
 C {lab_pin.sym} 0 110 0 1 {name=l74 lab=kick}
-T {kick pulls pmirror near its operating point, a little short of it at every corner} -60 130 0 0 0.18 0.18 {}
+T {kick pulls pmirror near its operating point, 0.03 to 0.06 v past it} -60 130 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 80 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 50 0 1 {name=l75 lab=pmirror}
 C {lab_pin.sym} 300 80 0 0 {name=l76 lab=hold}

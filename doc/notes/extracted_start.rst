@@ -45,10 +45,11 @@ Fix
 - The vb_osc reference carries 200 uA (4 units), which halves the charging time
   of the tail gate.
 - The enable chain was resized for a fan-out near 4 (the kick stage now 12 and
-  24 um), and the kick capacitor of the PMOS master shrank from 6 to 5.2 um so
-  that the kick lands just short of the master's operating point at slow and
-  typical. A larger kick made the tail's current overshoot by 16% and settle
-  over 2 ns.
+  24 um), and the kick capacitor of the PMOS master shrank from 6 to 5.2 um.
+  The kick now carries the master 0.03 V past its operating point at slow and
+  0.06 V at typical, against 0.09 and 0.10 V before. With the 6 um capacitor
+  and the faster chain the tail's current overshot by 16% and settled over
+  2 ns (bias deck in scratch, not kept).
 
 Slow's code 0 now starts 4.5 ns after enable on the extracted core. The larger
 tail costs fast two things. Its amplitude is larger, which drove the buffer's
@@ -61,8 +62,9 @@ all on the extracted netlist with the other changes in place:
 - A 0.25 um tail with its reference at 0.25 um (to cut the gate's charge) gave
   less current at the pair's low emitter voltage, and slow did not start even
   with 75 um.
-- 36 and 48 tail fingers started slow within 3.2 to 3.3 ns but drove the pair's
-  base-collector junction to 0.56 V at typical and lost lock at fast.
+- 36 and 48 tail fingers of 5 um started slow within 3.2 to 3.3 ns, but with
+  48 the pair's base-collector junction reached 0.56 V at typical and the
+  20.0 GHz run there did not lock.
 - A buffer of 13 fingers held fast at 0.46 V but left 314 mVpp at slow and made
   fast's 19.5 GHz run beat.
 - MSB of 4.0 um with a 2.8 um LSB put fast's code 3 at 60.7 GHz, where 20.5 GHz
@@ -72,7 +74,6 @@ A tail of 120 um lifted the core's direct current into the tank nodes to
 1.62 mA at fast, past the 1.6 mA of the core's own row, so the tail was taken
 back to 114 um. In a variant of the extracted netlist that moved slow's start
 from 4.49 to 4.58 ns and its 20.5 GHz drift from 4.93 to 3.37 deg, and kept its
-output at 322 mVpp. The loaded Q at
-code 3 on the schematic falls to 2.93 at slow with the larger MSB and the drawn
+output at 322 mVpp. The loaded Q at code 3 on the schematic falls to 2.93 at slow with the larger MSB and the drawn
 core's wire loads, and is on the pending list as well. The lock bench's figures
 at every corner are in the README.
