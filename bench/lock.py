@@ -16,7 +16,7 @@ from tripler.figures import band_figures, holds_lock, line  # noqa: E402
 from tripler.lock import crossings, lock_time, phase_drift, start_time, worst_drift  # noqa: E402
 from tripler.spectrum import harmonics, hrr, worse_leg  # noqa: E402
 
-T_EN = 0.2e-9
+T_EN = 0.20015e-9
 # each stop sits 0.15 ps past a whole nanosecond, off the noise sources' time grid: a last
 # step of a rounding residue (2.5e-25 s) stopped the HBT model at the end of some runs
 FREE_STOP = 6.20015e-9

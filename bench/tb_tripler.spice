@@ -2,7 +2,7 @@
 
 .include spice/tripler.spice
 
-.param fin=20g ain=0.316 code1=0 code0=1 t_en=0.2n noise=0.2m
+.param fin=20g ain=0.316 code1=0 code0=1 t_en=0.20015n noise=0.2m
 
 vdd vdd 0 {vdd}
 
@@ -20,7 +20,8 @@ rsn snk inn 25
 * reference current from the chip's bias source
 ibias vdd ibias 100u
 
-* enable and trim through kit inverters
+* enable and trim through kit inverters; the enable edge sits 0.15 ps past 0.2 ns, off the
+* noise sources' time grid, because a step of a rounding residue onto it stopped a fast run
 ven en_b 0 pulse({vdd} 0 {t_en} 20p 20p 1 2)
 xinven en en_b vdd 0 sg13g2_inv_1
 vtrim1 trim1_b 0 {vdd*(1-code1)}

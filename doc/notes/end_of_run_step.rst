@@ -22,3 +22,8 @@ Every transient stops 0.15 ps past its whole nanosecond (6.20015 ns and
 fraction of a picosecond. The measurement windows are unchanged. The runs that
 had stopped completed, and a run that did not stop gives the same figures to
 the printed digits.
+
+The enable edge is a breakpoint too. With the 114 um tail the free-running run
+at fast, code 3, stopped there ("time = 2e-10, timestep = 2.5e-25", in the
+clean-clone run of .ci/run), so the edge now starts at 0.20015 ns. The same
+deck then ran to its end.
