@@ -57,7 +57,9 @@ print zcm_20g_ohm zcm_40g_ohm zcm_60g_ohm
 * injection under drive, over the last 20 input periods
 alterparam ain=0.316
 reset
-tran 0.2p 3n 2n 0.2p
+* a 0.2 ps limit stopped the run at 0.13 ns at slow_cold (notch resistor node) in a clean-clone run;
+* 0.25 ps ran at every corner
+tran 0.2p 3n 2n 0.25p
 meas tran itail_p avg i(vcolp) from=2n to=3n
 meas tran itail_n avg i(vcoln) from=2n to=3n
 let iosc = (2/pi)*(itail_p+itail_n)
