@@ -11,8 +11,8 @@ capacitance, a parallel resonance at 60 GHz, so the fundamental is shunted and t
 third harmonic is not. The oscillator runs near 60 GHz on its own and is pulled into
 lock by the injected current.
 
-The figures in this document come from the signoff runs of this version, from
-the bench named beside them. The whole-IP benches (lock, freerun) run on the
+The figures in this document come from the clean-clone run of .ci/run on this
+version, from the bench named beside them. The whole-IP benches (lock, freerun) run on the
 extracted drawn core with the notch, the buffer and the coils around it, and the
 block benches and the mismatch bench run on the schematic.
 
@@ -33,9 +33,9 @@ emitter follows the higher base, so the collector-emitter voltage stays near Vbe
 the buffer it reaches about Vbe plus the peak output swing a side plus the tank's, so
 the output swing is what the limit bounds. The buffer's tail (14 fingers, about
 0.7 mA) gives at least 322 mVpp at every corner (slow at 20.5 GHz is the lowest)
-and keeps every base-collector junction within 0.5 V of forward bias (0.481 V at
+and keeps every base-collector junction within 0.5 V of forward bias (0.469 V at
 fast, the tightest). The lock bench gives a highest collector-emitter voltage of
-0.974 V at fast and 125 C.
+0.968 V at fast and 125 C.
 
 At 60 GHz the pair gives far less than its direct-current conductance. With
 0.9 mA the two HBTs alone give -2.9 mS differential at slow, -4.5 mS at typical
@@ -50,9 +50,9 @@ Operation
 
 en low holds the bias nodes at vss and turns off the tails and the generator; the
 bias then draws about 2 uA besides ibias (bias bench). After en rises, the
-oscillator tail reaches half its current in 0.64 to 1.18 ns (bias bench), the
+oscillator tail reaches half its current in 0.62 to 1.15 ns (bias bench), the
 generator's bias vb_hg settles in 2.7 to 5.9 ns (lock bench), and the oscillator
-starts and locks 3.3 ns after enable at typical and 4.5 ns after it at slow (lock
+starts and locks 3.3 ns after enable at typical and 4.6 ns after it at slow (lock
 bench).
 vb_hg comes from a feedback amplifier around a replica of the generator device; the
 bias_loop bench opens its loop with the generator gates as the load.
@@ -67,8 +67,8 @@ corner, so the tank's loaded Q at code 3 stays between 2.9 and 3.7 at every corn
 (tank bench, schematic with the drawn core's wire loads).
 
 The trim code is static and is changed only while en is low. Code 0 gives the
-highest frequency. At typical the free-running frequencies are 65.34, 62.97,
-60.07 and 58.20 GHz at codes 0 to 3 (lock bench). Under drive the locked band
+highest frequency. At typical the free-running frequencies are 65.32, 62.90,
+59.98 and 58.11 GHz at codes 0 to 3 (lock bench). Under drive the locked band
 sits 2 to 2.5 GHz below the free-running frequency, so the code to set is the
 one whose free-running frequency lies nearest 62.5 GHz: code 1 at typical and
 slow_cold, code 0 at slow, and code 3 at fast (lock bench). An integrator that
@@ -81,15 +81,15 @@ Figures at typical
 =====================================  ==========  ===========================
 figure                                 value       bench, netlist
 =====================================  ==========  ===========================
-worst drift over 19.5 to 20.5 GHz      0.82 deg    lock, extracted
-HRR1, worse output leg                 57.75 dBc   lock, extracted
-HRR2, worse leg                        43.35 dBc   lock, extracted
-HRR2, worst of 20 mismatch samples     42.03 dBc   mismatch, schematic
-differential output, lowest input      739 mVpp    lock, extracted
-enable to started and locked           3.324 ns    lock, extracted
-supply power, locked at 20.0 GHz       6.76 mW     lock, extracted
+worst drift over 19.5 to 20.5 GHz      0.84 deg    lock, extracted
+HRR1, worse output leg                 58.35 dBc   lock, extracted
+HRR2, worse leg                        43.36 dBc   lock, extracted
+HRR2, worst of 20 mismatch samples     42.14 dBc   mismatch, schematic
+differential output, lowest input      729 mVpp    lock, extracted
+enable to started and locked           3.347 ns    lock, extracted
+supply power, locked at 20.0 GHz       6.66 mW     lock, extracted
 third-harmonic drain current a side    507 uA      hg, schematic
-injection ratio K                      0.36        inject, schematic
+injection ratio K                      0.38        inject, schematic
 loaded tank Q, code 3                  3.33        tank, schematic
 =====================================  ==========  ===========================
 

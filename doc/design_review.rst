@@ -6,8 +6,8 @@ specification and the plan, a second review of the plan added cases S1 to S3, an
 the corner plan (see the corner plan) was reviewed the same way, which added C1 to C5.
 Each finding below gives the failing case, its severity, the fix taken into the
 plan or the design, and the test or run that covers it. Results are from the
-signoff runs of this version, the whole IP on the extracted core and the blocks
-on the schematic, unless another run is named.
+clean-clone run of .ci/run on this version, the whole IP on the extracted core
+and the blocks on the schematic, unless another run is named.
 
 Findings
 --------
@@ -27,11 +27,11 @@ Findings
      - blocks the specification
      - K budgeted at the tank nodes; the x nodes made parallel-resonant at
        60 GHz by the notch; gate coils raise the injection (C3)
-     - inject bench prints Iinj, Iosc and K: K = 0.36 at typical, 0.31 at slow,
-       0.44 at slow_cold and 0.32 at fast, below the plan's 0.5 (row
+     - inject bench prints Iinj, Iosc and K: K = 0.38 at typical, 0.33 at slow,
+       0.47 at slow_cold and 0.34 at fast, below the plan's 0.5 (row
        injection_ratio, open after three attempts; the 1.15 mA tail that the
        extracted core needs at slow lowered it). The band locks at every corner
-       all the same (locked_band 0.82 to 4.93 deg, extracted). The model bench's
+       all the same (locked_band 0.84 to 3.35 deg, extracted). The model bench's
        edge search is not built
    * - R2
      - a single-ended notch resonates the x nodes in common mode near 40 GHz
@@ -72,7 +72,7 @@ Findings
      - 0.5 pC through the 100 uA reference takes 3.6 to 5 ns at enable
      - blocks the specification
      - vb_hg from a driver with gain; Rb 500 ohm with 1 pF; Rg Cc 0.23 ns
-     - lock bench, extracted: started and locked 2.48 to 4.49 ns after enable over
+     - lock bench, extracted: started and locked 2.28 to 4.58 ns after enable over
        the corners (row startup, met at every corner); vb_hg settles in 2.7 to
        5.9 ns. The project's 1 ns settling rows (bias_settling, bias_start) miss
        at every corner and are open, with four recorded attempts in the note on
@@ -89,14 +89,14 @@ Findings
      - at slow_cold the HBT Vbe leaves the tail about 0.12 V
      - costs margin
      - Nx 1, tail of 114 um (about 1.15 mA) at l = 0.5 um
-     - lock bench from enable with no input, extracted: code 1 starts 2.48 ns after
-       enable at slow_cold and code 0 4.49 ns after it at slow. The tail's Vds was
+     - lock bench from enable with no input, extracted: code 1 starts 2.51 ns after
+       enable at slow_cold and code 0 4.58 ns after it at slow. The tail's Vds was
        not printed, so the saturation margin at 0.1 V is shown only by the start
    * - R9
      - a 1.5 mA buffer tail forward-biases the base-collector junction by 0.7 V
      - costs margin
      - buffer tail 12 fingers, about 0.6 mA
-     - lock bench prints vbc_max_v: 0.347 V at typical, 0.481 V at fast, extracted
+     - lock bench prints vbc_max_v: 0.339 V at typical, 0.469 V at fast, extracted
        (row hbt_vbc, met; the buffer's tail is now 14 fingers, about 0.7 mA); buf
        bench 0.29 to 0.42 V (row buffer_vbc, met)
    * - R10
@@ -111,7 +111,7 @@ Findings
      - drive strength moves K by 2.6 times over the corners, past 1 at fast
      - blocks the specification
      - K between 0.5 and 0.9 at every corner; bias tracks threshold
-     - inject bench: K 0.31 to 0.44 over the corners, never near 1 (crossings in
+     - inject bench: K 0.33 to 0.47 over the corners, never near 1 (crossings in
        the corner crossings document). The model refusing K of 1 or more is not built yet
    * - R12
      - the runs start with en low and the HBTs at zero current, where self-heating
@@ -128,7 +128,7 @@ Findings
      - blocks CI on 2 cores
      - code from short free-running runs, then three long runs; faults aim at the
        freerun bench
-     - CI on 8 cores: CI_WALL minutes of wall time, CI_CPU CPU minutes (see the end of
+     - CI on 8 cores: 14.5 minutes of wall time, 79 CPU minutes (see the end of
        this document)
    * - R14
      - a listed parent hides its children's layout
@@ -211,11 +211,12 @@ Findings
 CI time
 -------
 
-The whole of .ci/run on a clean clone of this version, on 8 cores, took CI_WALL
-minutes of wall time and CI_CPU minutes of CPU time (user and system, from the
-shell's time). In the work tree the spec check of signoff/tripler.toml took
-1012 s and its planted fault 63 s, signoff/tripler_blocks.toml 49 s and
-signoff/tripler_core.toml under half a minute, as signoff reported them. The
+The whole of .ci/run on a clean clone of this version, on 8 cores, took 14.5
+minutes of wall time and 79 minutes of CPU time (user and system, from the
+shell's time), with make crossings running at the lowest priority beside it.
+The spec check of signoff/tripler.toml took 732 s and its planted fault 53 s,
+signoff/tripler_blocks.toml 44 s and signoff/tripler_core.toml under half a
+minute, as signoff reported them. The
 whole-IP benches simulate the extracted core with its parallel fingers joined;
 with Magic's finger-by-finger netlist each run took about three times as
 long (251 s against 82 s for the free-running deck at typical).

@@ -27,3 +27,11 @@ The enable edge is a breakpoint too. With the 114 um tail the free-running run
 at fast, code 3, stopped there ("time = 2e-10, timestep = 2.5e-25", in the
 clean-clone run of .ci/run), so the edge now starts at 0.20015 ns. The same
 deck then ran to its end.
+
+The inject bench stopped in the same way at slow_cold in a clean-clone run
+(0.126 ns, on an internal node of a notch resistor), and at fast_slow_passives
+in the last version's crossings. There the step had collapsed after a failed
+convergence, not on a breakpoint. With a step limit of 0.25 ps in place of
+0.2 ps it ran at every corner and crossing. Its K at slow_cold reads 0.465 with
+the new limit against 0.436 with the old one, so that figure carries about 6%
+of numerical spread; the other corners agree to three digits.

@@ -51,7 +51,7 @@ Fix
   and the faster chain the tail's current overshot by 16% and settled over
   2 ns (bias deck in scratch, not kept).
 
-Slow's code 0 now starts 4.5 ns after enable on the extracted core. The larger
+Slow's code 0 now starts 4.6 ns after enable on the extracted core. The larger
 tail costs fast two things. Its amplitude is larger, which drove the buffer's
 base-collector junction to 0.51 V, and K is smaller, which narrowed fast's band
 below 3 GHz, so 19.5 GHz did not lock at code 3. The buffer's tail fell from 16

@@ -41,29 +41,29 @@ This version holds lock over the whole 19.5 to 20.5 GHz input band at the four c
 
 ## Results
 
-The whole IP is judged on the extracted core in `signoff run signoff/tripler.toml`; its figures print `extracted`, meaning that the drawn core is Magic's extraction while the notch, the buffer and the coils, which the specification keeps outside the drawn core, stay schematic and lumped models (signoff's own table labels these rows schematic for that reason). HRR2 under mismatch is on the schematic, as the specification asks. Every figure below comes from the signoff runs of signoff/tripler.toml and signoff/tripler_blocks.toml on this version, in the work tree before the clean-clone run of `.ci/run`, whose timing is given under Sign-off. The lock bench picks the trim code at each corner from four free-running runs, the code whose free-running frequency lies nearest 62.5 GHz, and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
+The whole IP is judged on the extracted core in `signoff run signoff/tripler.toml`; its figures print `extracted`, meaning that the drawn core is Magic's extraction while the notch, the buffer and the coils, which the specification keeps outside the drawn core, stay schematic and lumped models (signoff's own table labels these rows schematic for that reason). HRR2 under mismatch is on the schematic, as the specification asks. Every figure below comes from the clean-clone run of `.ci/run` on this version (signoff/tripler.toml SIGNOFF OPEN, every failure on signoff/pending), whose timing is given under Sign-off. The lock bench picks the trim code at each corner from four free-running runs, the code whose free-running frequency lies nearest 62.5 GHz, and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
 
 | row | limit | typical | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
 | trim code taken | | 1 | 0 | 1 | 3 | |
-| free-running frequency at that code (GHz) | | 62.97 | 60.96 | 62.02 | 61.55 | |
-| drift at 20.0 GHz (deg) | at most 10 | 0.56 | 0.41 | 1.33 | 0.46 | met |
-| worst drift of the band (deg) | at most 10 | 0.82 | 4.93 | 1.77 | 1.22 | met |
-| HRR1 (dBc) | at least 25 | 57.75 | 55.76 | 53.24 | 59.14 | met |
-| HRR2, worst of 20 mismatch samples (dBc, schematic) | at least 30 | 42.03 | | | | met |
-| drift at 20.0 GHz, worst of 20 mismatch samples (deg, schematic) | at most 10 | 0.70 | | | | met |
-| differential output, lowest of the three inputs (mVpp) | at least 300 | 739.3 | 322.5 | 345.1 | 745.9 | met |
-| enable to started and locked (ns) | at most 5 | 3.324 | 4.486 | 3.496 | 2.480 | met |
-| core, buffer and bias power (mW) | at most 16 | 6.757 | | | | met |
-| highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 0.974 | met |
-| highest HBT base-collector forward voltage (V) | at most 0.5 | 0.347 | 0.261 | 0.249 | 0.481 | met |
+| free-running frequency at that code (GHz) | | 62.90 | 60.90 | 61.93 | 61.49 | |
+| drift at 20.0 GHz (deg) | at most 10 | 0.63 | 0.45 | 1.34 | 0.47 | met |
+| worst drift of the band (deg) | at most 10 | 0.84 | 3.35 | 1.77 | 1.15 | met |
+| HRR1 (dBc) | at least 25 | 58.35 | 55.31 | 52.98 | 59.41 | met |
+| HRR2, worst of 20 mismatch samples (dBc, schematic) | at least 30 | 42.14 | | | | met |
+| drift at 20.0 GHz, worst of 20 mismatch samples (deg, schematic) | at most 10 | 0.71 | | | | met |
+| differential output, lowest of the three inputs (mVpp) | at least 300 | 728.7 | 322.1 | 340.0 | 742.9 | met |
+| enable to started and locked (ns) | at most 5 | 3.347 | 4.578 | 3.390 | 2.275 | met |
+| core, buffer and bias power (mW) | at most 16 | 6.663 | | | | met |
+| highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 0.968 | met |
+| highest HBT base-collector forward voltage (V) | at most 0.5 | 0.339 | 0.245 | 0.236 | 0.469 | met |
 | vb_hg settled after enable (ns) | at most 1 | 4.097 | 5.947 | 5.247 | 2.747 | open |
 | vb_hg driver's loop phase margin (deg, bias_loop bench, schematic) | at least 45 | 46.2 | 46.3 | 51.7 | 45.5 | met |
-| generator, oscillator tail and buffer tail at half current after enable (ns, bias bench, schematic) | at most 5 | 1.63, 0.86, 0.95 | 2.19, 1.18, 1.29 | 3.06, 1.12, 1.23 | 1.21, 0.64, 0.72 | met |
-| injection ratio K (inject bench, schematic) | 0.5 to 0.9 | 0.36 | 0.31 | 0.44 | 0.32 | open |
+| generator, oscillator tail and buffer tail at half current after enable (ns, bias bench, schematic) | at most 5 | 1.63, 0.84, 0.95 | 2.19, 1.15, 1.29 | 3.06, 1.09, 1.24 | 1.21, 0.62, 0.72 | met |
+| injection ratio K (inject bench, schematic) | 0.5 to 0.9 | 0.38 | 0.33 | 0.47 | 0.34 | open |
 | loaded tank Q at code 3 (tank bench, schematic) | at least 3 | 3.33 | 2.93 | 2.95 | 3.67 | open |
 
-The codes span about 7 GHz at one corner, and the free-running frequency at one code spreads by about as much between slow and fast, because every capacitance of the tank moves with the corner while the coils do not. Under drive the locked band sits 2 to 2.5 GHz below the free-running frequency. At slow only code 0 starts, 4.5 ns after enable, and slow's band is the narrowest margin of the design: at 20.5 GHz it drifts 4.93 deg and gives 322.5 mVpp. The corner plan works these figures through Adler's relation, the notes on the extracted core and on its start at slow give the retune for the drawn core, and the corner crossings document gives the runs at the crossings of the ranges.
+The codes span about 7 GHz at one corner, and the free-running frequency at one code spreads by about as much between slow and fast, because every capacitance of the tank moves with the corner while the coils do not. Under drive the locked band sits 2 to 2.5 GHz below the free-running frequency. At slow only code 0 starts, 4.6 ns after enable, and slow's band is the narrowest margin of the design: at 20.5 GHz it drifts 3.35 deg and gives 322.1 mVpp. The corner plan works these figures through Adler's relation, the notes on the extracted core and on its start at slow give the retune for the drawn core, and the corner crossings document gives the runs at the crossings of the ranges.
 
 ## Running it
 
@@ -88,7 +88,7 @@ The project needs signoff, the sign-off tool installed on these machines. Only t
 
 signoff/tripler.toml lists tripler_core with its layout and names build/layout/tripler_core_sim.spice as its extracted netlist. Magic writes every finger of a device as an instance of its own, 210 in this core; joined into 52 instances with m, the free-running deck ran in 82 s instead of 251 s at typical and gave the same frequency and amplitude to five digits. signoff checks that this netlist matches the schematic and holds Magic's capacitance. The leaves stay in its cell list for the mismatch bench, which puts the core's schematic level (spice/tripler_core.spice) over them.
 
-The clean-clone run of `.ci/run` on this version took CI_WALL minutes of wall time and CI_CPU CPU minutes on 8 cores.
+The clean-clone run of `.ci/run` on this version (commit cd1a70f) took 14.5 minutes of wall time and 79 CPU minutes on 8 cores, with `make crossings` running at the lowest priority beside it: signoff/tripler.toml SIGNOFF OPEN, signoff/tripler_blocks.toml SIGNOFF OPEN, signoff/tripler_core.toml SIGNOFF PASS. The later commits change only documents, comments and the pending list.
 
 ## Layout
 
