@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 from tripler import read  # noqa: E402
 from tripler.figures import band_figures, holds_lock, line  # noqa: E402
 from tripler.lock import crossings, lock_time, phase_drift, start_time, worst_drift  # noqa: E402
+from tripler.ngspice import kit_include, run_deck  # noqa: E402
 from tripler.spectrum import harmonics, hrr, worse_leg  # noqa: E402
 
 T_EN = 0.20015e-9
@@ -46,7 +46,6 @@ def inner(path):
 # ngspice runs at once within one corner; signoff already runs corners side by side on a
 # shared machine, so two unless TRIPLER_JOBS sets more
 JOBS = int(os.environ.get("TRIPLER_JOBS", "2"))
-KIT_CELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 TAIL = f"v(xdut.xcore.{inner('xosc.tail')})"
 WATCH = ["v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "i(vdd)", TAIL, "v(xdut.xbuf.tail)"]
 SETTLING = ["v(xdut.xcore.vb_hg)", "v(xdut.xp)", "v(xdut.xn)", f"v(xdut.xcore.{inner('xcascode.gp')})", f"v(xdut.xcore.{inner('xcascode.gn')})"]
@@ -56,12 +55,11 @@ def simulate(name, params, stop, saved):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    kit = "" if re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\b", netlist.read_text()) else f".include {KIT_CELLS}"
-    deck = "\n".join([
+    run_deck(folder, [
         f"* tripler {name}",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {netlist}",
-        kit,
+        kit_include(netlist.read_text()),
         f".include {ROOT}/bench/tb_tripler.spice",
         ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
         ".control",
@@ -69,14 +67,7 @@ def simulate(name, params, stop, saved):
         f"tran 0.2p {stop} 0 0.2p",
         "write run.raw " + " ".join(saved),
         ".endc",
-        ".end",
-        "",
     ])
-    (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode or re.search(r"(?im)^(error|.*timestep too small|.*simulation\(s\) aborted)", done.stdout + done.stderr):
-        raise SystemExit(f"ngspice failed in {folder}")
     return read(folder / "run.raw")
 
 

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,10 +11,10 @@ sys.path.insert(0, str(ROOT))
 from tripler import read  # noqa: E402
 from tripler.figures import line, spur_figures  # noqa: E402
 from tripler.lock import phase_drift, worst_drift  # noqa: E402
+from tripler.ngspice import kit_include, run_deck  # noqa: E402
 from tripler.spectrum import harmonics, hrr, worse_leg  # noqa: E402
 
 FIN = 20e9
-KIT_CELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 # the specification holds HRR2 under mismatch on the schematic, so the core's own
 # schematic level goes over the leaves that signoff supplies
@@ -23,21 +22,14 @@ folder = Path(os.environ["SIGNOFF_DIR"])
 netlist = Path(os.environ["SIGNOFF_NETLIST"])
 if re.search(r"(?im)^\.subckt\s+tripler_core\b", netlist.read_text()):
     raise SystemExit("the mismatch bench expects the core's leaves, not a core netlist")
-kit = "" if re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\b", netlist.read_text()) else f".include {KIT_CELLS}"
-(folder / "deck.sp").write_text("\n".join([
+run_deck(folder, [
     "* tripler mismatch sample",
     f".include {os.environ['SIGNOFF_HEADER']}",
     f".include {netlist}",
     f".include {ROOT}/spice/tripler_core.spice",
-    kit,
+    kit_include(netlist.read_text()),
     f".include {ROOT}/bench/mismatch.sp",
-    ".end",
-    "",
-]))
-done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-(folder / "ngspice.log").write_text(done.stdout + done.stderr)
-if done.returncode or re.search(r"(?im)^(error|.*timestep too small|.*simulation\(s\) aborted)", done.stdout + done.stderr):
-    raise SystemExit(f"ngspice failed in {folder}")
+], log="ngspice.log")
 
 raw = read(folder / "mismatch.raw")
 try:

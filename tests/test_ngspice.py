@@ -1,0 +1,25 @@
+import pytest
+
+from tripler.ngspice import failed, kit_include
+
+
+def test_a_stopped_run_reads_failed():
+    assert failed("doAnalyses: TRAN:  Timestep too small; time = 2e-10, timestep = 2.5e-25\n")
+    assert failed("ok so far\ntran simulation(s) aborted\n")
+    assert failed("Error: incomplete or empty netlist\n")
+
+
+def test_a_clean_run_reads_passed():
+    assert not failed("Note: Simulation executed from .control section\nNo. of Data Rows : 32665\n")
+
+
+def test_kit_inverter_included_only_when_missing(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    assert kit_include(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n") == ""
+    assert kit_include(".subckt tripler_buf tp tn\n.ends\n").startswith(".include /kit/ihp-sg13g2/")
+
+
+def test_kit_include_without_a_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KeyError):
+        kit_include(".subckt tripler_buf tp tn\n.ends\n")

@@ -1,0 +1,26 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+_FAILED = re.compile(r"(?im)^(error|.*timestep too small|.*simulation\(s\) aborted)")
+
+
+def failed(log):
+    return bool(_FAILED.search(log))
+
+
+def kit_include(netlist_text):
+    # the kit's inverter, unless the netlist already carries it
+    if re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\b", netlist_text):
+        return ""
+    return f".include {Path(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice')}"
+
+
+def run_deck(folder, lines, log="run.log"):
+    folder = Path(folder)
+    (folder / "deck.sp").write_text("\n".join(lines + [".end", ""]))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / log).write_text(done.stdout + done.stderr)
+    if done.returncode or failed(done.stdout + done.stderr):
+        raise SystemExit(f"ngspice failed in {folder}")
