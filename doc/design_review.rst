@@ -128,7 +128,7 @@ Findings
      - blocks CI on 2 cores
      - code from short free-running runs, then three long runs; faults aim at the
        freerun bench
-     - CI on 8 cores: 14.5 minutes of wall time, 79 CPU minutes (see the end of
+     - CI on 8 cores: 16.8 minutes of wall time, 97 CPU minutes (see the end of
        this document)
    * - R14
      - a listed parent hides its children's layout
@@ -211,12 +211,13 @@ Findings
 CI time
 -------
 
-The whole of .ci/run on a clean clone of this version, on 8 cores, took 14.5
-minutes of wall time and 79 minutes of CPU time (user and system, from the
-shell's time), with make crossings running at the lowest priority beside it.
-The spec check of signoff/tripler.toml took 732 s and its planted fault 53 s,
-signoff/tripler_blocks.toml 44 s and signoff/tripler_core.toml under half a
-minute, as signoff reported them. The
+The whole of .ci/run on a clean clone of this version, on 8 cores, took 16.8
+minutes of wall time and 97 minutes of CPU time (user and system, from the
+shell's time). An earlier clean-clone run with the same figures, with make
+crossings running at the lowest priority beside it, took 14.5 minutes and 79 CPU
+minutes. In that run the spec check of signoff/tripler.toml took 732 s and its
+planted fault 53 s, signoff/tripler_blocks.toml 44 s and signoff/tripler_core.toml
+under half a minute, as signoff reported them. The
 whole-IP benches simulate the extracted core with its parallel fingers joined;
 with Magic's finger-by-finger netlist each run took about three times as
 long (251 s against 82 s for the free-running deck at typical).

@@ -88,7 +88,7 @@ The project needs signoff, the sign-off tool installed on these machines. Only t
 
 signoff/tripler.toml lists tripler_core with its layout and names build/layout/tripler_core_sim.spice as its extracted netlist. Magic writes every finger of a device as an instance of its own, 210 in this core; joined into 52 instances with m, the free-running deck ran in 82 s instead of 251 s at typical and gave the same frequency and amplitude to five digits. signoff checks that this netlist matches the schematic and holds Magic's capacitance. The leaves stay in its cell list for the mismatch bench, which puts the core's schematic level (spice/tripler_core.spice) over them.
 
-The clean-clone run of `.ci/run` on this version (commit cd1a70f) took 14.5 minutes of wall time and 79 CPU minutes on 8 cores, with `make crossings` running at the lowest priority beside it: signoff/tripler.toml SIGNOFF OPEN, signoff/tripler_blocks.toml SIGNOFF OPEN, signoff/tripler_core.toml SIGNOFF PASS. The later commits change only documents, comments and the pending list.
+The clean-clone run of `.ci/run` on this version (commit 7024739) took 16.8 minutes of wall time and 97 CPU minutes on 8 cores: signoff/tripler.toml SIGNOFF OPEN, signoff/tripler_blocks.toml SIGNOFF OPEN, signoff/tripler_core.toml SIGNOFF PASS. An earlier clean-clone run (commit cd1a70f, with `make crossings` running beside it at the lowest priority) gave the same figures in 14.5 minutes and 79 CPU minutes. The later commits change only documents.
 
 ## Layout
 
@@ -128,7 +128,7 @@ lock, freerun and mismatch are benches of signoff/tripler.toml, core is the benc
 
 ## Measurement package
 
-tripler/ reads ngspice raw files and computes the harmonic levels and HRR of each output leg, the phase drift against three times the input, lock and start-up times, and lock-range edges. Every printed figure carries its source (model, schematic or extracted). It reads raw files with spicelib, a maintained reader of SPICE raw files, and uses numpy; tests/ holds its pytest cases.
+tripler/ runs the whole-IP decks of the lock and mismatch benches (tripler.ngspice), reads ngspice raw files and computes the harmonic levels and HRR of each output leg, the phase drift against three times the input, lock and start-up times, and lock-range edges. Every printed figure carries its source (model, schematic or extracted). It reads raw files with spicelib, a maintained reader of SPICE raw files, and uses numpy; tests/ holds its pytest cases.
 
 ## Documents
 
