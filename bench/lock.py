@@ -150,6 +150,14 @@ def settle_ns(raw, name, period=50e-12, share=0.02):
     return (ends[outside[-1]] - T_EN) * 1e9 if len(outside) else 0.0
 
 
+def ranked_codes(free):
+    ranked = sorted((code for code in free if np.isfinite(free[code][0])), key=lambda code: abs(free[code][0] - FREE_TARGET))
+    if not ranked:
+        print(f"no code oscillates, so the band is run at the nominal code {NOMINAL_CODE}")
+        ranked = [NOMINAL_CODE]
+    return ranked
+
+
 def band(code):
     raws = side_by_side([lock_deck(tag, fin, code) for tag, fin in INPUTS.items()])
     return {tag: lock_figures(tag, fin, code, raw) for (tag, fin), raw in zip(INPUTS.items(), raws)}
@@ -165,10 +173,7 @@ def main():
         emit(f"start_code{code}_ns", start * 1e9, 3)
 
     # the three inputs at the code nearest the target, then the next-nearest once if the band fails
-    ranked = sorted((code for code in free if np.isfinite(free[code][0])), key=lambda code: abs(free[code][0] - FREE_TARGET))
-    if not ranked:
-        print(f"no code oscillates, so the band is run at the nominal code {NOMINAL_CODE}")
-        ranked = [NOMINAL_CODE]
+    ranked = ranked_codes(free)
     for code in ranked[:2]:
         runs = band(code)
         if all(holds_lock(run["drift"]) for run in runs.values()):

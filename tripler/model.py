@@ -1,0 +1,126 @@
+import math
+
+import numpy as np
+
+
+def resonance(frequency, impedance):
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape or len(frequency) < 5:
+        raise ValueError("frequency and impedance must be 1-d arrays of equal length, five points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))):
+        raise ValueError("the impedance sweep holds values that are not finite")
+    order = np.argsort(frequency)
+    frequency, impedance = frequency[order], impedance[order]
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("the sweep repeats a frequency")
+
+    magnitude = abs(impedance)
+    peak = int(np.argmax(magnitude))
+    if peak in (0, len(frequency) - 1):
+        raise ValueError(f"the impedance peaks at the sweep's end ({frequency[peak]:.4g} Hz)")
+
+    # parabola through the three points about the peak
+    low, mid, high = magnitude[peak - 1:peak + 2]
+    offset = 0.5 * (low - high) / (low - 2 * mid + high)
+    spacing = frequency[peak + 1] - frequency[peak]
+    centre = frequency[peak] + offset * spacing
+
+    # loaded Q from the phase slope, because the cascode and the buffer add a second hump above the peak
+    phase = np.unwrap(np.angle(impedance))
+    slope = np.interp(centre, frequency, np.gradient(phase, frequency))
+    return centre, -centre * slope / 2
+
+
+def injection_ratio(injected, tail):
+    injected, tail = float(injected), float(tail)
+    if not (injected > 0 and tail > 0):
+        raise ValueError(f"injected current {injected:.4g} A and tail current {tail:.4g} A must be positive")
+    return injected / (2 / math.pi * tail)
+
+
+def lock_half_range(f0, q, k):
+    if not 0 <= k < 1:
+        raise ValueError(f"injection ratio K = {k:.4g}, Adler's relation needs 0 <= K < 1")
+    return f0 / (2 * q) * k / math.sqrt(1 - k * k)
+
+
+def edge_error_pct(model, transistor):
+    model_low, model_high = sorted(float(edge) for edge in model)
+    low, high = sorted(float(edge) for edge in transistor)
+    if not high > low:
+        raise ValueError("the transistor lock range has no width")
+    return 100 * max(abs(model_low - low), abs(model_high - high)) / (high - low)
+
+
+def search_edges(trial, model_low, model_high, start=100e6, step=10e6, widenings=4, jobs=4):
+    """Lock-range edges of `trial`, bracketed about the model's edges.
+
+    trial takes a list of input frequencies and returns one lock verdict for each.
+    Both ends of each bracket are simulated first. A bracket whose ends agree is
+    widened, its span doubling at most `widenings` times, and one that never splits raises.
+    """
+    trials = {}
+
+    def run(frequencies):
+        frequencies = [f for f in dict.fromkeys(frequencies) if f not in trials]
+        if frequencies:
+            verdicts = list(trial(frequencies))
+            if len(verdicts) != len(frequencies):
+                raise ValueError(f"{len(verdicts)} verdicts for {len(frequencies)} trials")
+            trials.update(zip(frequencies, map(bool, verdicts)))
+
+    # each edge has a locked end on the band's side (near) and an unlocked end beyond it (far)
+    outward = {"low": -1.0, "high": 1.0}
+    edges = {"low": float(model_low), "high": float(model_high)}
+    if not edges["high"] > edges["low"]:
+        raise ValueError("the model's edges enclose no band")
+    ends = {name: (edge - outward[name] * start, edge + outward[name] * start) for name, edge in edges.items()}
+    spans = dict.fromkeys(edges, start)
+    brackets = {}
+    for attempt in range(widenings + 1):
+        run([frequency for name, pair in ends.items() if name not in brackets for frequency in pair])
+        for name, (near, far) in list(ends.items()):
+            if name in brackets:
+                continue
+            if trials[near] and not trials[far]:
+                brackets[name] = (near, far)
+            elif trials[far] and not trials[near]:
+                raise ValueError(f"{name} edge: {near:.6g} Hz is unlocked while {far:.6g} Hz beyond it is locked")
+            else:
+                spans[name] *= 2
+                if trials[near]:
+                    ends[name] = (far, edges[name] + outward[name] * spans[name])
+                else:
+                    ends[name] = (edges[name] - outward[name] * spans[name], near)
+        if len(brackets) == len(edges):
+            break
+    missing = [name for name in edges if name not in brackets]
+    if missing:
+        raise ValueError(f"{' and '.join(missing)} edge not bracketed after {widenings} widenings of the model's edge")
+
+    # split the open brackets together, with as many trials as the run's threads
+    while True:
+        open_edges = [name for name, (near, far) in brackets.items() if abs(far - near) > step]
+        if not open_edges:
+            break
+        points = max(1, jobs // len(open_edges))
+        plan = {}
+        for name in open_edges:
+            near, far = brackets[name]
+            plan[name] = [near + (far - near) * index / (points + 1) for index in range(1, points + 1)]
+        run([frequency for frequencies in plan.values() for frequency in frequencies])
+        for name, frequencies in plan.items():
+            verdicts = [trials[frequency] for frequency in frequencies]
+            if any(verdicts[index + 1] and not verdicts[index] for index in range(len(verdicts) - 1)):
+                raise ValueError(f"{name} edge: the trials between {brackets[name][0]:.6g} and {brackets[name][1]:.6g} Hz do not split once")
+            near, far = brackets[name]
+            for frequency, locked in zip(frequencies, verdicts):
+                if locked:
+                    near = frequency
+                else:
+                    far = frequency
+                    break
+            brackets[name] = (near, far)
+
+    return (sum(brackets["low"]) / 2, sum(brackets["high"]) / 2), trials
