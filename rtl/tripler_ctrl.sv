@@ -49,7 +49,8 @@ module tripler_ctrl #(
     if (!rst_n) begin
       count <= '0;
       ready <= 1'b0;
-    end else if (!en) begin
+    end else if (!en || !en_sample) begin
+      // clear on the edge that lowers en, so that ready is never high with the oscillator off
       count <= '0;
       ready <= 1'b0;
     end else if (!ready) begin
