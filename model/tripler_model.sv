@@ -39,7 +39,7 @@ module tripler_model #(
   localparam real SECOND = 1e9;  // time units in a second
 
   real f0, q, k, lock_half_range, detuning;
-  real phi, theta, envelope, t_enable;
+  real phi, theta, injection, envelope, t_enable;
 
   // parameters of the present code and input
   always @* begin
@@ -66,10 +66,12 @@ module tripler_model #(
   initial begin
     phi = 0.0;
     theta = 0.0;
+    injection = 0.0;
     envelope = 0.0;
     t_enable = 0.0;
     forever begin
       #(STEP * SECOND);
+      injection = injection + 2.0 * PI * STEP * 3.0 * in_freq;
       if (en && ibias >= IBIAS_MIN) begin
         envelope = 1.0 - $exp(-($realtime / SECOND - t_enable) * $ln(10.0) / T_START);
 
@@ -77,7 +79,8 @@ module tripler_model #(
         // so in lock sin(phi) = (3 fin - f0) / fL, and out of lock the output beats
         out_freq = 3.0 * in_freq - (detuning - lock_half_range * $sin(phi));
         phi = phi + 2.0 * PI * STEP * (detuning - lock_half_range * $sin(phi));
-        theta = theta + 2.0 * PI * STEP * out_freq;
+        // the wave sits phi behind three times the input, whatever its phase at enable
+        theta = injection - phi;
       end else begin
         envelope = 0.0;
         out_freq = 0.0;
