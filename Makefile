@@ -10,7 +10,7 @@ CORE_LEAVES := tripler_hg tripler_cascode tripler_osc tripler_bias
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings clean
+.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings logic clean
 
 all: netlists
 
@@ -82,6 +82,10 @@ build/crossings/%.log: FORCE
 	for corner in $(CROSSINGS); do signoff sim bench/crossings$(if $(filter $*,$(BLOCK_BENCHES)),_blocks).toml $* --corner $$corner; done > $@ 2>&1 || true
 
 FORCE:
+
+# the control logic's bench and reset test around the model, in Icarus
+logic: deps
+	signoff sim $(CONFIG) logic
 
 sim-%: deps netlists extracted
 	signoff sim $(if $(filter $*,$(BLOCK_BENCHES)),signoff/tripler_blocks.toml,$(CONFIG)) $* --corner $(CORNER)
