@@ -10,7 +10,7 @@ CORE_LEAVES := tripler_hg tripler_cascode tripler_osc tripler_bias
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings clean
+.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings flow clean
 
 all: netlists
 
@@ -82,6 +82,10 @@ build/crossings/%.log: FORCE
 	for corner in $(CROSSINGS); do signoff sim bench/crossings$(if $(filter $*,$(BLOCK_BENCHES)),_blocks).toml $* --corner $$corner; done > $@ 2>&1 || true
 
 FORCE:
+
+# tripler_ctrl through the stock flow, routed and timed at slow and fast
+flow:
+	signoff sim $(CONFIG) flow
 
 sim-%: deps netlists extracted
 	signoff sim $(if $(filter $*,$(BLOCK_BENCHES)),signoff/tripler_blocks.toml,$(CONFIG)) $* --corner $(CORNER)

@@ -74,7 +74,7 @@ make sim-lock          # the whole IP at the typical corner: code choice and the
 bash .ci/run           # installs the packages, builds the netlists and the layout, runs pytest and signoff
 ```
 
-`make layout` draws the core in Magic and writes build/layout/tripler_core.mag and .gds, with the LVS schematic build/tripler_core_lvs.spice. `make extracted` writes build/layout/tripler_core_sim.spice, signoff's extraction of the core (`signoff extract`, which refuses a layout that does not match) with the parallel fingers of each device joined by layout/merge_fingers.py. `make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), on signoff/tripler.toml or, for a block bench, signoff/tripler_blocks.toml, prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. The lock bench runs two ngspice processes at once within a corner, and TRIPLER_JOBS sets another count. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package. `make crossings` runs each block bench and the lock bench once at the crossings of the ranges, outside CI. `make check` runs pytest and the three sign-off configurations.
+`make layout` draws the core in Magic and writes build/layout/tripler_core.mag and .gds, with the LVS schematic build/tripler_core_lvs.spice. `make extracted` writes build/layout/tripler_core_sim.spice, signoff's extraction of the core (`signoff extract`, which refuses a layout that does not match) with the parallel fingers of each device joined by layout/merge_fingers.py. `make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), on signoff/tripler.toml or, for a block bench, signoff/tripler_blocks.toml, prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. The lock bench runs two ngspice processes at once within a corner, and TRIPLER_JOBS sets another count. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package. `make crossings` runs each block bench and the lock bench once at the crossings of the ranges, outside CI. `make flow` takes tripler_ctrl through the stock OpenROAD flow and prints its route violations and worst slacks. `make check` runs pytest and the three sign-off configurations.
 
 ## Sign-off
 
@@ -109,15 +109,31 @@ layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic devi
 | wiring capacitance on xp and xn | 41.21 fF and 40.42 fF |
 | dc current into tp and tn, en high, no input | 1.071 mA (slow_cold) to 1.622 mA (fast), limit 0.6 to 1.6 mA (open at fast) |
 
+## Control logic
+
+tripler_ctrl goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) by flow/run.sh, from rtl/tripler_ctrl.sv (Yosys with read_slang) to a routed, filled and streamed design in build/flow. flow/config.mk holds the design configuration and flow/tripler_ctrl.sdc the constraints. The flow repairs timing at its slow and fast corners together. Its `make lvs` target fails as installed and is not run. flow/slack.tcl then times the final design in two OpenROAD sessions, one with the slow Liberty (1.08 V, 125 C) and one with the fast (1.32 V, -40 C), each with the flow's SPEF and the SDC as committed. The SPEF is the flow's own OpenRCX extraction with the platform's nominal rules, at both corners. `make flow` runs the bench through signoff.
+
+The SDC clocks clk at 50 MHz (20 ns) with 0.2 ns of setup and 0.05 ns of hold uncertainty, and derates every cell and net by 5%, early and late. The ports are driven from and read by the chip's own 50 MHz registers, so every input (rst_n included) and every output has 6 ns at most and 0 ns at least, counted from the mean clock arrival at the block's registers once the tree is built. Inputs are driven by sg13g2_buf_4, and each output carries 10 fF. Setup slack includes the recovery checks of rst_n, and hold slack its removal checks.
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 12.835 ns | 13.398 ns |
+| worst hold slack | 0.316 ns | 0.099 ns |
+
+Detailed routing leaves no violation, and no net breaks the antenna rule.
+
+The final netlist has 12 registers among 56 cells, on a die of 94.7 um by 94.7 um. The stock power grid needs a core about 60 um wide for its TopMetal1 straps, so the core is sized at 25% utilisation. `signoff sim signoff/tripler.toml flow --corner typical` took 2.1 minutes of wall time and 2.9 minutes of CPU time on two cores, most of it in detailed routing.
+
 ## Benches
 
-lock, freerun and mismatch are benches of signoff/tripler.toml, core is the bench of signoff/tripler_core.toml, and the others belong to signoff/tripler_blocks.toml.
+lock, freerun, mismatch and flow are benches of signoff/tripler.toml, core is the bench of signoff/tripler_core.toml, and the others belong to signoff/tripler_blocks.toml.
 
 | bench | kind | what it does |
 |---|---|---|
 | lock | command, bench/lock.py | four free-running runs (input off, seeded source noise, enable at 0.2 ns, 6 ns past enable), then the three inputs at the chosen code to 7.2 ns, two ngspice runs at a time; tags its figures extracted when the core in its netlist is flat |
 | freerun | deck | the whole IP free-running at the nominal code, on the extracted core; the target of the planted fault core_enable_to_vss |
 | mismatch | command, bench/mismatch.py and bench/mismatch.sp | 20.0 GHz at the lock bench's trim code at typical on the schematic core, one mismatch sample a run; no HRR from an unlocked sample |
+| flow | command, bench/flow.py | tripler_ctrl through the kit's stock OpenROAD flow (flow/run.sh), once: violations left after detailed routing and the worst setup and hold slack at slow and fast |
 | hg | deck | generator behind 25 ohm legs into the cascode: quiescent current, current under drive, third harmonic |
 | inject | deck | x-node impedance at 20, 40 and 60 GHz, short-circuit injection current and K |
 | tank | deck | loaded tank Q at trim codes 0 and 3 with every load |
