@@ -10,7 +10,7 @@ CORE_LEAVES := tripler_hg tripler_cascode tripler_osc tripler_bias
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings logic clean
+.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings logic flow model clean
 
 all: netlists
 
@@ -86,6 +86,14 @@ FORCE:
 # the control logic's bench and reset test around the model, in Icarus
 logic: deps
 	signoff sim $(CONFIG) logic
+
+# tripler_ctrl through the stock flow, routed and timed at slow and fast
+flow:
+	signoff sim $(CONFIG) flow
+
+# the model's fit at one corner, and at typical its edges against the transistors' edge search
+model: deps netlists extracted
+	signoff sim $(CONFIG) model --corner typical
 
 sim-%: deps netlists extracted
 	signoff sim $(if $(filter $*,$(BLOCK_BENCHES)),signoff/tripler_blocks.toml,$(CONFIG)) $* --corner $(CORNER)
