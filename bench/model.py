@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import re
@@ -143,12 +144,13 @@ def block_figures(folder):
     return figures
 
 
-def model_edges(parameters, code, folder):
+def model_edges(parameters, code, power, folder):
     # the model in Icarus, with the fitted parameters; its own bench finds the edges
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "edges.vvp"
     overrides = [f"-Ptb_model_edges.{name}={value}" for name, value in parameters.items()]
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), f"-Ptb_model_edges.CODE={code}", *overrides,
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), f"-Ptb_model_edges.CODE={code}",
+                    f"-Ptb_model_edges.POWER_DBM={power}", *overrides,
                     str(ROOT / "model/tripler_model.sv"), str(ROOT / "bench/tb_model_edges.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     (folder / "edges.log").write_text(done.stdout + done.stderr)
@@ -159,17 +161,17 @@ def model_edges(parameters, code, folder):
     return float(found["edge_low_ghz"]) * 1e9, float(found["edge_high_ghz"]) * 1e9
 
 
-def lock_trials(code, frequencies):
+def lock_trials(code, power, frequencies):
     def one(frequency):
-        name = f"edge{frequency / 1e9:.4f}_code{code}"
-        params = {"fin": frequency, "code1": code >> 1, "code0": code & 1}
+        name = f"edge{frequency / 1e9:.4f}_code{code}_{power:+g}dbm"
+        params = {"fin": frequency, "code1": code >> 1, "code0": code & 1, "ain": AIN * 10 ** (power / 20)}
         raw = lock.simulate(name, params, lock.LOCK_STOP, ["v(outp)", "v(outn)"])
         try:
             drift = worst_drift(phase_drift(raw.time, raw.trace("v(outp)") - raw.trace("v(outn)"), 3 * frequency))
         except ValueError as error:
             print(f"trial at {frequency / 1e9:.4f} GHz: {error}")
             drift = math.nan
-        print(f"trial at {frequency / 1e9:.4f} GHz: drift {drift:.2f} deg")
+        print(f"trial at {frequency / 1e9:.4f} GHz, {power:+g} dBm: drift {drift:.2f} deg")
         return holds_lock(drift)
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -180,7 +182,7 @@ def emit(name, value, source, digits=3):
     print(line(name, value, source, digits))
 
 
-def main(search):
+def main(search, powers):
     # free-running frequency and start of each code, as the lock bench runs them
     codes = range(4)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -203,36 +205,43 @@ def main(search):
     for each in codes:
         quiet, _ = blocks[f"quiet_code{each}"]
         drive, q = blocks[f"drive_code{each}"]
-        if not np.isfinite(free[each][0]):
-            print(f"code {each} does not oscillate, so the model has no free-running frequency for it")
-            return
-        parameters[f"F0_CODE{each}"] = free[each][0] + drive - quiet
         parameters[f"Q_CODE{each}"] = q
+        emit(f"q_code{each}", q, source)
+        if not np.isfinite(free[each][0]):
+            print(f"code {each} does not start, and the model keeps it silent")
+            parameters[f"F0_CODE{each}"] = 0.0
+            continue
+        parameters[f"F0_CODE{each}"] = free[each][0] + drive - quiet
         emit(f"free_code{each}_ghz", free[each][0] / 1e9, source)
         emit(f"f0_code{each}_ghz", parameters[f"F0_CODE{each}"] / 1e9, source)
-        emit(f"q_code{each}", q, source)
     parameters["T_START"] = free[code][1]
     print(f"trim_code = {code} {source}")
 
-    edges = model_edges(parameters, code, Path(os.environ["SIGNOFF_DIR"]) / "model")
-    if edges is None:
-        return
-    emit("edge_low_ghz", edges[0] / 1e9, "model", 4)
-    emit("edge_high_ghz", edges[1] / 1e9, "model", 4)
-    if not search:
-        return
+    for power in powers:
+        suffix = "" if power == 0 else f"_{'m' if power < 0 else 'p'}{abs(power):g}dbm"
+        edges = model_edges(parameters, code, power, Path(os.environ["SIGNOFF_DIR"]) / f"model{suffix}")
+        if edges is None:
+            continue
+        emit(f"edge_low{suffix}_ghz", edges[0] / 1e9, "model", 4)
+        emit(f"edge_high{suffix}_ghz", edges[1] / 1e9, "model", 4)
+        if not search:
+            continue
 
-    # transistor edges, bracketed about the model's
-    try:
-        found, trials = search_edges(lambda frequencies: lock_trials(code, frequencies), *edges)
-    except ValueError as error:
-        print(f"no transistor edges: {error}")
-        return
-    emit("transistor_low_ghz", found[0] / 1e9, source, 4)
-    emit("transistor_high_ghz", found[1] / 1e9, source, 4)
-    print(f"edge search: {len(trials)} transistor runs")
-    emit("edge_error_pct", edge_error_pct(edges, found), "model", 2)
+        # transistor edges, bracketed about the model's
+        try:
+            found, trials = search_edges(lambda frequencies: lock_trials(code, power, frequencies), *edges)
+        except ValueError as error:
+            print(f"no transistor edges at {power:+g} dBm: {error}")
+            continue
+        emit(f"transistor_low{suffix}_ghz", found[0] / 1e9, source, 4)
+        emit(f"transistor_high{suffix}_ghz", found[1] / 1e9, source, 4)
+        print(f"edge search at {power:+g} dBm: {len(trials)} transistor runs")
+        emit(f"edge_error{suffix}_pct", edge_error_pct(edges, found), "model", 2)
 
 
 if __name__ == "__main__":
-    main(search="--fit-only" not in sys.argv)
+    arguments = argparse.ArgumentParser()
+    arguments.add_argument("--fit-only", action="store_true", help="no transistor edge search")
+    arguments.add_argument("--powers", default="0", help="input powers in dBm, comma-separated")
+    options = arguments.parse_args()
+    main(not options.fit_only, [float(power) for power in options.powers.split(",")])

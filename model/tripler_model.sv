@@ -1,7 +1,7 @@
 `timescale 1ns / 1fs
 
 module tripler_model #(
-    // free-running frequency of each trim code, code 0 highest
+    // free-running frequency of each trim code, code 0 highest; 0 for a code that does not start
     parameter real F0_CODE0 = 62.6e9,
     parameter real F0_CODE1 = 61.0e9,
     parameter real F0_CODE2 = 59.4e9,
@@ -72,7 +72,7 @@ module tripler_model #(
     forever begin
       #(STEP * SECOND);
       injection = injection + 2.0 * PI * STEP * 3.0 * in_freq;
-      if (en && ibias >= IBIAS_MIN) begin
+      if (en && ibias >= IBIAS_MIN && f0 > 0.0) begin
         envelope = 1.0 - $exp(-($realtime / SECOND - t_enable) * $ln(10.0) / T_START);
 
         // phase of the injection against the output: d(phi)/dt = 2 pi (detuning - fL sin(phi)),
