@@ -10,7 +10,7 @@ CORE_LEAVES := tripler_hg tripler_cascode tripler_osc tripler_bias
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings logic flow model clean
+.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings logic flow model band-power clean
 
 all: netlists
 
@@ -94,6 +94,11 @@ flow:
 # the model's fit at one corner, and at typical its edges against the transistors' edge search
 model: deps netlists extracted
 	signoff sim $(CONFIG) model --corner typical
+
+# lock edges of the model and the transistors from -6 to +3 dBm at typical, about 100 CPU minutes
+band-power: deps netlists extracted
+	signoff sim bench/sweeps.toml band_power --corner typical
+	python3 doc/plots/band_power.py
 
 sim-%: deps netlists extracted
 	signoff sim $(if $(filter $*,$(BLOCK_BENCHES)),signoff/tripler_blocks.toml,$(CONFIG)) $* --corner $(CORNER)
