@@ -188,7 +188,6 @@ def main(search, powers):
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         raws = list(pool.map(lambda code: lock.simulate(*lock.free_deck(code)), codes))
     free = {code: lock.free_figures(code, raw) for code, raw in zip(codes, raws)}
-    code = lock.ranked_codes(free)[0]
     source = lock.SOURCE
 
     # injection, tail and tank from the block runs
@@ -214,12 +213,21 @@ def main(search, powers):
         parameters[f"F0_CODE{each}"] = free[each][0] + drive - quiet
         emit(f"free_code{each}_ghz", free[each][0] / 1e9, source)
         emit(f"f0_code{each}_ghz", parameters[f"F0_CODE{each}"] / 1e9, source)
-    parameters["T_START"] = free[code][1]
+
+    # the lock bench's code: the nearest to its target, or the next one once if the band fails there;
+    # here the model, not a lock run, tells whether the band holds
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    ranked = lock.ranked_codes(free)
+    for code in ranked[:2]:
+        parameters["T_START"] = free[code][1]
+        rated = model_edges(parameters, code, 0, folder / f"model_code{code}")
+        if rated and rated[0] < min(lock.INPUTS.values()) and rated[1] > max(lock.INPUTS.values()):
+            break
     print(f"trim_code = {code} {source}")
 
     for power in powers:
         suffix = "" if power == 0 else f"_{'m' if power < 0 else 'p'}{abs(power):g}dbm"
-        edges = model_edges(parameters, code, power, Path(os.environ["SIGNOFF_DIR"]) / f"model{suffix}")
+        edges = rated if power == 0 else model_edges(parameters, code, power, folder / f"model_code{code}{suffix}")
         if edges is None:
             continue
         emit(f"edge_low{suffix}_ghz", edges[0] / 1e9, "model", 4)
