@@ -90,20 +90,23 @@ def block_deck():
         EN_HIGH,
         "dc vforce 0.2 0.8 0.002",
         "let igen_ua = 1e6*(i(vholdp)+i(vholdn))",
-        "meas dc vg_drive when igen_ua=$idrive_rated",
-        "echo \"block vg_drive = $&vg_drive\"",
-        "set gate = \"$&vg_drive\"",
+        "meas dc vg_rated when igen_ua=$idrive_rated",
+        "meas dc vg_backoff when igen_ua=$idrive_backoff",
+        "echo \"block vg_rated = $&vg_rated\"",
+        "set gate_rated = \"$&vg_rated\"",
+        "set gate_backoff = \"$&vg_backoff\"",
         "alterparam hold=1e12",
     ]
 
-    # tank impedance of each code with the tail off, quiescent and at the drive's gate bias
+    # tank impedance of each code with the tail off, quiescent and at each drive's gate bias
     for code in range(4):
-        for state, force in (("quiet", "1e12"), ("drive", "1e-3")):
+        for state, force, gate in (("quiet", "1e12", "$gate_rated"), ("rated", "1e-3", "$gate_rated"),
+                                   ("backoff", "1e-3", "$gate_backoff")):
             lines += [
                 f"alterparam code1={code >> 1}",
                 f"alterparam code0={code & 1}",
                 f"alterparam force={force}",
-                "alterparam vg=$gate",
+                f"alterparam vg={gate}",
                 "reset",
                 EN_HIGH,
                 "ac lin 801 40g 80g",
@@ -130,13 +133,13 @@ def simulate(name, lines):
 def block_figures(folder):
     log = (folder / "run.log").read_text()
     values = dict(re.findall(r"(?m)^block (\w+) = (\S+)$", log))
-    names = ["itail_ua", "iinj_rated_ua", "iinj_backoff_ua", "idrive_rated_ua", "vg_drive"]
+    names = ["itail_ua", "iinj_rated_ua", "iinj_backoff_ua", "idrive_rated_ua", "idrive_backoff_ua", "vg_rated"]
     missing = [name for name in names if name not in values]
     if missing:
         raise SystemExit(f"block run: no {', '.join(missing)} in {folder / 'run.log'}")
     figures = {name: float(values[name]) for name in names}
     for code in range(4):
-        for state in ("quiet", "drive"):
+        for state in ("quiet", "rated", "backoff"):
             data = np.loadtxt(folder / f"tank_{state}_code{code}.txt", ndmin=2)
             if data.shape[1] < 3:
                 raise SystemExit(f"block run: tank_{state}_code{code}.txt has {data.shape[1]} columns")
@@ -196,14 +199,17 @@ def main(search, powers):
     slope = 20 * math.log10(blocks["iinj_rated_ua"] / blocks["iinj_backoff_ua"]) / BACKOFF_DB
     emit("k_ratio", k, source)
     emit("k_slope_db_per_db", slope, source)
-    emit("gate_drive_v", blocks["vg_drive"], source)
+    emit("gate_drive_v", blocks["vg_rated"], source)
 
     # free-running frequency under drive: the input-off oscillation moved by the generator's
-    # dc current, taken as the shift of the tank's peak between quiescent and driven gate bias
-    parameters = {"K_RATED": k, "K_SLOPE": slope}
+    # dc current, taken as the shift of the tank's peak between quiescent and driven gate bias,
+    # and its pull with input power from the shifts at the rated input and 3 dB below it
+    pulls = [(blocks[f"rated_code{each}"][0] - blocks[f"backoff_code{each}"][0]) / BACKOFF_DB for each in codes]
+    parameters = {"K_RATED": k, "K_SLOPE": slope, "F0_PULL": float(np.mean(pulls))}
+    emit("f0_pull_mhz_per_db", parameters["F0_PULL"] / 1e6, source, 1)
     for each in codes:
         quiet, _ = blocks[f"quiet_code{each}"]
-        drive, q = blocks[f"drive_code{each}"]
+        drive, q = blocks[f"rated_code{each}"]
         parameters[f"Q_CODE{each}"] = q
         emit(f"q_code{each}", q, source)
         if not np.isfinite(free[each][0]):

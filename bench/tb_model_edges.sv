@@ -12,6 +12,7 @@ module tb_model_edges;
   parameter real Q_CODE3 = 3.3;
   parameter real K_RATED = 0.38;
   parameter real K_SLOPE = 1.0;
+  parameter real F0_PULL = 0.0;
   parameter real T_START = 3.3e-9;
   parameter int CODE = 1;
   parameter real POWER_DBM = 0.0;
@@ -30,7 +31,7 @@ module tb_model_edges;
   tripler_model #(
       .F0_CODE0(F0_CODE0), .F0_CODE1(F0_CODE1), .F0_CODE2(F0_CODE2), .F0_CODE3(F0_CODE3),
       .Q_CODE0(Q_CODE0), .Q_CODE1(Q_CODE1), .Q_CODE2(Q_CODE2), .Q_CODE3(Q_CODE3),
-      .K_RATED(K_RATED), .K_SLOPE(K_SLOPE), .T_START(T_START)
+      .K_RATED(K_RATED), .K_SLOPE(K_SLOPE), .F0_PULL(F0_PULL), .T_START(T_START)
   ) dut (
       .in_freq, .in_power_dbm, .ibias, .en, .trim1(CODE[1]), .trim0(CODE[0]),
       .outp, .outn, .out_freq, .out_phase_deg, .oscillating
@@ -89,6 +90,7 @@ module tb_model_edges;
       2: centre = F0_CODE2 / 3.0;
       default: centre = F0_CODE3 / 3.0;
     endcase
+    centre = centre + F0_PULL * (POWER_DBM - dut.POWER_RATED_DBM) / 3.0;
     trial(centre, locked);
     if (!locked) $fatal(1, "the model does not lock at the free-running frequency's third");
     find_edge(centre, -1.0, low_edge);

@@ -15,6 +15,8 @@ module tripler_model #(
     parameter real K_RATED = 0.38,
     parameter real POWER_RATED_DBM = 0.0,
     parameter real K_SLOPE = 1.0,
+    // move of the free-running frequency with input power, in Hz per dB about the rated power
+    parameter real F0_PULL = 0.0,
     // differential output swing and start-up, enable to within 10% of the swing
     parameter real SWING_PPD = 0.73,
     parameter real T_START = 3.3e-9,
@@ -50,6 +52,10 @@ module tripler_model #(
       default: begin f0 = F0_CODE3; q = Q_CODE3; end
     endcase
     k = in_freq > 0.0 ? K_RATED * 10.0 ** (K_SLOPE * (in_power_dbm - POWER_RATED_DBM) / 20.0) : 0.0;
+
+    // the generator's current under drive loads the tank, so the frequency that the injection
+    // sees is the rated one moved along the fitted pull
+    if (in_freq > 0.0 && f0 > 0.0) f0 = f0 + F0_PULL * (in_power_dbm - POWER_RATED_DBM);
   end
 
   // Adler's lock half-range at the output, and the injection's offset from the free-running tone
