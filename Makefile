@@ -10,7 +10,7 @@ CORE_LEAVES := tripler_hg tripler_cascode tripler_osc tripler_bias
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings logic flow model clean
+.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings logic flow model devices plots clean
 
 all: netlists
 
@@ -71,7 +71,7 @@ check: netlists test signoff signoff-blocks signoff-core
 # each block bench once at every crossing; results land in build/crossings, misses included
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
 CROSSING_BENCHES := hg inject tank buf bias freerun lock
-BLOCK_BENCHES := hg inject tank buf bias bias_loop
+BLOCK_BENCHES := hg inject tank buf bias bias_loop devices
 
 crossings: deps netlists extracted
 	@mkdir -p build/crossings
@@ -94,6 +94,28 @@ flow:
 # the model's fit at one corner, and at typical its edges against the transistors' edge search
 model: deps netlists extracted
 	signoff sim $(CONFIG) model --corner typical
+
+# fT and fmax of the tank's npn13G2 and of sg13_lv_nmos at the same current; the bench has no row,
+# so signoff run leaves it out and this target prints every figure of each corner
+DEVICE_CORNERS := typical fast slow slow_cold
+DEVICE_RUNS := build/signoff/tripler_blocks.sim.devices/spec/devices
+
+devices: deps netlists
+	signoff sim -j 2 signoff/tripler_blocks.toml devices --corner $(shell echo $(DEVICE_CORNERS) | tr " " ,)
+	@for corner in $(DEVICE_CORNERS); do echo "$$corner:"; grep -hE '^[a-z0-9_]+ *= ' $(DEVICE_RUNS)/$$corner/run.log $(DEVICE_RUNS)/$$corner/post.log; done
+
+# the datasheet's plots, each from the run that its script's first comment names; the layout and
+# the freerun run are made here, while a script whose run is missing fails with the command to make it
+# (make sim-lock for lock_plots.py, a whole signoff run for free_running.py)
+PLOTS := $(wildcard doc/plots/*.py)
+FREERUN_RAW := build/signoff/tripler.sim.freerun/spec/freerun/typical/freerun.raw
+
+$(FREERUN_RAW): build/layout/tripler_core_sim.spice $(NETLISTS) bench/freerun.sp bench/tb_tripler.spice
+	signoff sim $(CONFIG) freerun --corner typical
+
+plots: deps build/layout/tripler_core.gds $(FREERUN_RAW)
+	@failed=""; for script in $(PLOTS); do python3 $$script || failed="$$failed $$script"; done; \
+	if [ -n "$$failed" ]; then echo "no plot from:$$failed"; exit 1; fi
 
 sim-%: deps netlists extracted
 	signoff sim $(if $(filter $*,$(BLOCK_BENCHES)),signoff/tripler_blocks.toml,$(CONFIG)) $* --corner $(CORNER)

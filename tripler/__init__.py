@@ -1,3 +1,3 @@
-from .rawfile import RawFileError, read
+from .rawfile import RawFileError, read, read_ac
 
-__all__ = ["RawFileError", "read"]
+__all__ = ["RawFileError", "read", "read_ac"]

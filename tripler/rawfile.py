@@ -23,9 +23,13 @@ class RawFile:
         return wave
 
 
-def read(path):
-    path = str(path)
+class AcFile(RawFile):
+    @property
+    def frequency(self):
+        return self.time
 
+
+def _open(path, axis):
     # spicelib raises by itself when the data section is shorter than the point count
     try:
         raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
@@ -38,8 +42,14 @@ def read(path):
     names = raw.get_trace_names()
     if not names:
         raise RawFileError(f"{path}: no complete plot, the header is cut short or garbled")
-    if names[0].lower() != "time":
-        raise RawFileError(f"{path}: the first variable is {names[0]}, not time")
+    if names[0].lower() != axis:
+        raise RawFileError(f"{path}: the first variable is {names[0]}, not {axis}")
+    return raw, names
+
+
+def read(path):
+    path = str(path)
+    raw, names = _open(path, "time")
 
     try:
         time = np.asarray(raw.get_axis(), dtype=float)
@@ -60,3 +70,36 @@ def read(path):
         raise RawFileError(f"{path}: time does not increase after point {first} ({time[first]:.6g} s)")
 
     return RawFile(path, time, {name: np.asarray(wave, dtype=float) for name, wave in traces.items()})
+
+
+def read_ac(path):
+    path = str(path)
+    raw, names = _open(path, "frequency")
+
+    try:
+        frequency = np.asarray(raw.get_axis())
+        traces = {name.lower(): np.asarray(raw.get_wave(name), dtype=complex) for name in names[1:]}
+    except Exception as error:
+        raise RawFileError(f"{path}: cannot read the data ({error})") from None
+
+    # ngspice writes the frequency of a complex plot as complex, with no imaginary part
+    if np.iscomplexobj(frequency):
+        if np.any(frequency.imag != 0):
+            raise RawFileError(f"{path}: frequency has an imaginary part")
+        frequency = frequency.real
+    frequency = np.asarray(frequency, dtype=float)
+
+    count = len(frequency)
+    if count < 2:
+        raise RawFileError(f"{path}: only {count} frequency points")
+    if not traces:
+        raise RawFileError(f"{path}: no trace beside frequency")
+    for name, wave in [("frequency", frequency), *traces.items()]:
+        if len(wave) != count:
+            raise RawFileError(f"{path}: {name} has {len(wave)} points, frequency has {count}")
+        if not np.all(np.isfinite(wave)):
+            raise RawFileError(f"{path}: {name} holds values that are not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise RawFileError(f"{path}: frequency is not positive and increasing")
+
+    return AcFile(path, frequency, traces)
