@@ -1,111 +1,478 @@
 riser-tripler datasheet
 =======================
 
-riser-tripler multiplies a differential 20 GHz input by three in an injection-locked
-oscillator. The generator pair is biased in class C and conducts near the input's
-crests, so its drain current is rich in the third harmonic. The cascode passes the
-differential part of that current to the tank nodes, while its cross-coupled gates
-see almost no gate-source voltage for common-mode (even-harmonic) current. The notch
-is a low impedance between the generator drains at 20 GHz and, with the drains' own
-capacitance, a parallel resonance at 60 GHz, so the fundamental is shunted and the
-third harmonic is not. The oscillator runs near 60 GHz on its own and is pulled into
-lock by the injected current.
+riser-tripler is a 60 GHz local-oscillator tripler for a short-range 60 GHz link
+chip in IHP SG13G2. It takes the synthesizer's differential 20 GHz signal and
+delivers a 60 GHz output locked to three times the input. A class-C NMOS pair
+generates the third harmonic, a capacitively cross-coupled cascode rejects the
+even harmonics, and a differential notch across the generator drains shunts the
+fundamental before the current is injected into an HBT cross-coupled oscillator
+at 60 GHz. The oscillator is pulled into lock by the injected current, so the
+output keeps the input's phase, and a tuned common-emitter buffer drives the
+next stage. No filter is needed outside the IP.
 
-The figures in this document come from the clean-clone run of .ci/run on this
-version, from the bench named beside them. The whole-IP benches (lock, freerun) run on the
-extracted drawn core with the notch, the buffer and the coils around it, and the
-block benches and the mismatch bench run on the schematic.
+The IP comes with a real-number SystemVerilog model (model/tripler_model.sv)
+for the chip's simulations and with tripler_ctrl (rtl/tripler_ctrl.sv), the
+register that sequences the enable and loads the trim code.
 
-Devices
--------
+Unless another run is named, the figures in this document come from the
+clean-clone run of .ci/run on this version. Each figure names its bench and its
+source: extracted (the drawn core as Magic extracts it, with the notch, the
+buffer and the coils around it), schematic, or model.
 
-The tank pair uses npn13G2 HBTs rather than sg13_lv_nmos devices. At the 0.6 mA a
-side that the pair carries, an HBT gives gm = Ic/VT, two to three times what an NMOS
-gives at the same current, and the smallest npn13G2 (Nx 1) adds little capacitance
-to a tank whose total is only about 80 fF a side. The pair's negative resistance
-therefore holds its value close to 60 GHz. The
-buffer uses the same device for the same reason: it loads the tank lightly while
-giving gain at 60 GHz.
+Block diagram
+-------------
 
-The price is breakdown. The specification allows no HBT more than 1.5 V from
-collector to emitter at fast process, 125 C and 1.32 V. In the oscillator pair each
-emitter follows the higher base, so the collector-emitter voltage stays near Vbe. In
-the buffer it reaches about Vbe plus the peak output swing a side plus the tank's, so
-the output swing is what the limit bounds. The buffer's tail (14 fingers, about
-0.7 mA) gives at least 322 mVpp at every corner (slow at 20.5 GHz is the lowest)
-and keeps every base-collector junction within 0.5 V of forward bias (0.469 V at
-fast, the tightest). The lock bench gives a highest collector-emitter voltage of
-0.968 V at fast and 125 C.
+::
 
-At 60 GHz the pair gives far less than its direct-current conductance. With
-0.9 mA the two HBTs alone give -2.9 mS differential at slow, -4.5 mS at typical
-and -6.2 mS at fast, against -6.6 mS that gm alone would give at slow, because
-the base resistance and the charge of a lightly biased HBT take their share. At
-slow this barely covered the tank's 2.9 mS of loss, so the tail carries about
-1.15 mA (see the note on the oscillator that does not start at slow on the
-extracted core).
+   inp ──Cin──Lg──┐                    ┌───────────── vdd ─────────────┐
+                  │ tripler_hg   x  tripler_cascode     Lt (77 pH, Q 9)
+   inn ──Cin──Lg──┤ M3,M4 ───────┼──── M5,M6 ──────── tp,tn ── tripler_osc Q1,Q2 + 2-bit trim
+                  │              │                      │
+                  │  tripler_notch across xp-xn         tripler_buf Q7,Q8 ── outp,outn
+                  │  (Cg, Lp ‖ Cp, Cg)                  (Lb to vdd, 50 fF a side)
+   ibias ── tripler_bias ── vb_hg, vb_osc, vb_buf              en, trim1, trim0
+
+   clk, rst_n, en_req, trim_req ── tripler_ctrl ── en, trim1, trim0, ready
+
+The generator, the cascode, the oscillator with its trim and the bias form the
+drawn core (layout/tripler_core.tcl). The notch, the buffer and the seven coils
+are outside it. The coils are lumped models with Q of 9 at 60 GHz.
+
+Ports
+-----
+
+.. list-table:: tripler
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - inp, inn
+     - input
+     - 20 GHz differential input, AC-coupled inside, from a 50 ohm differential
+       source
+   * - outp, outn
+     - output
+     - 60 GHz differential output into 50 fF a side
+   * - en
+     - input
+     - enable, 1.2 V CMOS. Low turns off the tails, the generator and the bias
+   * - trim1, trim0
+     - input
+     - tank trim code, static CMOS levels, changed only while en is low. Code 0
+       gives the highest frequency
+   * - ibias
+     - input
+     - 100 uA reference current sunk by the IP
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+.. list-table:: tripler_ctrl
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - clk
+     - input
+     - 50 MHz clock of the chip's control registers
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - en_req, trim_req[1:0]
+     - input
+     - requested enable and trim code, from registers in the clk domain
+   * - en, trim[1:0]
+     - output
+     - to the IP's en, trim1 and trim0
+   * - ready
+     - output
+     - high 16 cycles after en rises, low with en
+
+Operating conditions
+--------------------
+
+============================  =====================================================
+condition                     range
+============================  =====================================================
+supply                        1.08 to 1.32 V
+temperature                   -40 to 125 C
+process corners               typical (tt), slow and slow_cold (ss, worst-case
+                              passives and HBTs), fast (ff, best-case passives
+                              and HBTs)
+input                         19.5 to 20.5 GHz, 0 dBm available from 50 ohm
+                              differential (0.316 V peak open-circuit a leg)
+load                          50 fF a side
+reference                     100 uA into ibias
+============================  =====================================================
+
+The corners are slow at 1.08 V and 125 C, slow_cold at 1.08 V and -40 C, and fast
+at 1.32 V and -40 C. The collector-emitter limit of the HBTs is judged at fast
+and 125 C.
 
 Operation
 ---------
 
-en low holds the bias nodes at vss and turns off the tails and the generator; the
-bias then draws about 2 uA besides ibias (bias bench). After en rises, the
-oscillator tail reaches half its current in 0.62 to 1.15 ns (bias bench), the
-generator's bias vb_hg settles in 2.7 to 5.9 ns (lock bench), and the oscillator
-starts and locks 3.3 ns after enable at typical and 4.6 ns after it at slow (lock
-bench).
-vb_hg comes from a feedback amplifier around a replica of the generator device; the
-bias_loop bench opens its loop with the generator gates as the load.
+With en low the bias holds every node at vss and the IP draws about 2 uA besides
+ibias (bias bench). After en rises the oscillator tail reaches half its current in
+0.6 to 1.2 ns (bias bench), and the oscillator starts and locks 2.3 to 4.6 ns
+after enable (lock bench, extracted). The generator's gate bias vb_hg comes from
+a feedback amplifier around a replica of the generator device and settles more
+slowly than the project's own 1 ns row asks (see Open rows).
 
-The generator's gates are resonated at 20 GHz by 550 pH series coils outside the
-core. The bias reaches each gate through its coil from the node between the input
-capacitor and the coil, where the impedance is near the source's 25 ohm, so the
-bias resistor does not damp the resonance. The buffer's base-collector
-capacitance is cancelled by the base-collector junctions of two unused npn13G2
-cross-connected from each base to the other collector. They follow the HBT's
-corner, so the tank's loaded Q at code 3 stays between 2.9 and 3.7 at every corner
-(tank bench, schematic with the drawn core's wire loads).
+The generator's gates are resonated at 20 GHz by 550 pH series coils. The bias
+reaches each gate through its coil from the node between the input capacitor and
+the coil, where the impedance is near the source's 25 ohm, so the bias resistor
+does not damp the resonance. The buffer's base-collector capacitance is
+cancelled by the base-collector junctions of two unused npn13G2 cross-connected
+from each base to the other collector.
 
-The trim code is static and is changed only while en is low. Code 0 gives the
-highest frequency. At typical the free-running frequencies are 65.32, 62.90,
-59.98 and 58.11 GHz at codes 0 to 3 (lock bench). Under drive the locked band
-sits 2 to 2.5 GHz below the free-running frequency, so the code to set is the
-one whose free-running frequency lies nearest 62.5 GHz: code 1 at typical and
-slow_cold, code 0 at slow, and code 3 at fast (lock bench). An integrator that
-cannot measure the free-running frequency sets the code by process corner in
-the same way.
+Under drive the generator's DC current rises from about 90 uA to about 1.6 mA a
+side, which loads the tank, so the locked band sits 2 to 2.7 GHz of output below
+the free-running frequency measured with the input off. The model carries this
+pull (see Model).
 
-Figures at typical
-------------------
+Trim procedure
+--------------
 
-=====================================  ==========  ===========================
-figure                                 value       bench, netlist
-=====================================  ==========  ===========================
-worst drift over 19.5 to 20.5 GHz      0.84 deg    lock, extracted
-HRR1, worse output leg                 58.35 dBc   lock, extracted
-HRR2, worse leg                        43.36 dBc   lock, extracted
-HRR2, worst of 20 mismatch samples     42.14 dBc   mismatch, schematic
-differential output, lowest input      729 mVpp    lock, extracted
-enable to started and locked           3.347 ns    lock, extracted
-supply power, locked at 20.0 GHz       6.66 mW     lock, extracted
-third-harmonic drain current a side    507 uA      hg, schematic
-injection ratio K                      0.38        inject, schematic
-loaded tank Q, code 3                  3.33        tank, schematic
-=====================================  ==========  ===========================
+The trim code is static and is written only while en is low. tripler_ctrl
+enforces this: it loads a new code only with en low, and raises en one cycle
+after its trim register holds the requested code. The code to use is the one whose
+free-running frequency, measured with the input off, lies nearest 62.5 GHz. If
+the band does not hold at that code, the next-nearest code is used. On this
+version that is code 1 at typical and slow_cold, code 0 at slow, and code 3 at
+fast (lock bench, extracted). At slow only code 0 starts.
 
-The README gives the same rows at every corner.
+An integrator that cannot measure the free-running frequency can run the model
+with the parameters of the nearest corner and take the code whose band covers the
+input, or set the code by process corner from the table above. The datasheet's
+free-running plot gives the frequency of each code at each corner.
+
+.. figure:: plots/free_running.png
+
+   Free-running frequency of each trim code at each corner, input off (lock
+   bench, extracted). Crosses mark codes that do not start. The image is
+   generated by doc/plots/free_running.py from the lock bench's logs of a whole
+   signoff run.
+
+Results
+-------
+
+The whole IP runs on the extracted core at the four corners (lock bench: the
+trim code from four free-running runs, then 19.5, 20.0 and 20.5 GHz at 0 dBm).
+HRR2 under mismatch is on the schematic, as the specification asks. Locked means
+that the output's phase against three times the input moves less than 10 degrees
+in each of the last two 1 ns windows of a 7.2 ns run.
+
+.. list-table:: whole IP
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - typical
+     - slow
+     - slow_cold
+     - fast
+     - bench, source
+   * - trim code
+     -
+     - 1
+     - 0
+     - 1
+     - 3
+     - lock, extracted
+   * - worst drift of 19.5, 20.0 and 20.5 GHz (deg)
+     - at most 10
+     - 0.84
+     - 3.35
+     - 1.77
+     - 1.15
+     - lock, extracted
+   * - HRR1 at 20.0 GHz, worse leg (dBc)
+     - at least 25
+     - 58.35
+     - 55.31
+     - 52.98
+     - 59.41
+     - lock, extracted
+   * - HRR2, worst of 20 mismatch samples (dBc)
+     - at least 30
+     - 42.14
+     -
+     -
+     -
+     - mismatch, schematic
+   * - differential output, lowest input (mVpp)
+     - at least 300
+     - 728.7
+     - 322.1
+     - 340.0
+     - 742.9
+     - lock, extracted
+   * - enable to started and locked (ns)
+     - at most 5
+     - 3.347
+     - 4.578
+     - 3.390
+     - 2.275
+     - lock, extracted
+   * - core, buffer and bias power (mW)
+     - at most 16
+     - 6.663
+     -
+     -
+     -
+     - lock, extracted
+   * - highest HBT collector-emitter voltage (V), at 125 C
+     - at most 1.5
+     -
+     -
+     -
+     - 0.968
+     - lock, extracted
+   * - highest HBT base-collector forward voltage (V)
+     - at most 0.5
+     - 0.339
+     - 0.245
+     - 0.236
+     - 0.469
+     - lock, extracted
+   * - locked at 20.0 GHz with en and trim from tripler_ctrl (deg)
+     - at most 10
+     - COSIM
+     - COSIM
+     - COSIM
+     - COSIM
+     - cosim, extracted
 
 .. figure:: plots/lock_typical.png
 
-   Differential output from enable and the harmonics of one output leg over the
-   last 40 input periods, 20.0 GHz input at typical. The image is generated by
-   doc/plots/lock_plots.py from the lock bench's run (make sim-lock).
+   Differential output from enable, and the harmonics of one output leg over the
+   last 40 input periods, 20.0 GHz input at typical (lock bench, extracted). The
+   image is generated by doc/plots/lock_plots.py from the lock bench's run
+   (make sim-lock).
+
+.. figure:: plots/startup.png
+
+   Start-up after enable at typical: the differential tank voltage and its
+   envelope, input off, trim code 1 (freerun bench, extracted). The image is
+   generated by doc/plots/startup.py (make plots).
+
+Model
+-----
+
+model/tripler_model.sv has the IP's pins in real-number form: the input is given
+by its frequency (in_freq) and available power (in_power_dbm), the reference by
+its current (ibias), and the outputs are the two output legs, the output
+frequency (out_freq), the output phase against three times the input
+(out_phase_deg) and a flag that the oscillation has reached 90% of its swing
+(oscillating). It integrates Adler's phase equation
+
+   dphi/dt = 2 pi ((3 fin - f0) - fL sin(phi)),   fL = (f0/2Q) K/sqrt(1 - K^2),
+
+so that in lock sin(phi) = (3 fin - f0)/fL and out of lock the output beats at
+sqrt((3 fin - f0)^2 - fL^2) against three times the input. After en rises the
+swing grows to 90% at the start-up time. A code whose free-running frequency is
+given as 0 does not start. K of 1 or more stops the simulation with an error.
+
+.. list-table:: model parameters
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+     - from
+   * - F0_CODE0 to F0_CODE3
+     - free-running frequency of each code under the rated drive
+     - free-running runs of the whole IP, input off, moved by the tank's shift
+       between the quiescent and the driven generator bias (AC runs, tail off)
+   * - Q_CODE0 to Q_CODE3
+     - loaded tank Q of each code
+     - phase slope of the tank impedance at its peak, driven generator bias,
+       tail off
+   * - K_RATED, K_SLOPE
+     - injection ratio Iinj/((2/pi) Itail) at 0 dBm, and its growth in dB per dB
+       of input
+     - short-circuit 60 GHz current into the tank held at vdd, at 0 and -3 dBm;
+       tail current from two operating points
+   * - F0_PULL
+     - move of the free-running frequency with input power, Hz per dB
+     - the tank's shift at the 0 and -3 dBm generator bias
+   * - T_START
+     - enable to steady oscillation
+     - the free-running run at the chosen code
+
+The fit bench makes these runs at each corner on the same netlist as the lock
+bench (extracted core) and prints the parameters and the model's lock edges at
+the code that the lock bench takes. The model bench repeats the fit at typical
+and searches the transistors' edges: each edge is bracketed 100 MHz of input
+about the model's, both ends are simulated first, a bracket whose ends agree is
+widened by doubling, and the brackets are then split in thirds to 10 MHz, four
+lock runs at a time.
+
+.. list-table:: model at each corner (fit bench, parameters from extracted runs)
+   :header-rows: 1
+
+   * - figure
+     - typical
+     - slow
+     - slow_cold
+     - fast
+   * - K at 0 dBm
+     - 0.330
+     - 0.281
+     - 0.467
+     - 0.306
+   * - code taken
+     - 1
+     - 0
+     - 1
+     - 3
+   * - f0 under drive at that code (GHz)
+     - 60.252
+     - 58.564
+     - 59.083
+     - 60.869
+   * - Q at that code
+     - 4.152
+     - 4.379
+     - 4.011
+     - 3.729
+   * - model lock edges, input (GHz)
+     - 19.238 to 20.931
+     - 18.864 to 20.179
+     - 18.398 to 20.991
+     - 19.413 to 21.166
+
+At typical the transistors' edge search gives 19.223 and 21.012 GHz at code 1,
+so the model's worse edge lies 4.55% of the transistor lock range away (limit
+10%; model bench, 16 lock runs). At slow the model's band is half as wide as the
+transistors', which lock from about 18.2 to 20.85 GHz: the model takes the
+oscillator's current from a fully switched pair, which the weak oscillator at
+slow is not (see the note on the model band at slow). The model is therefore
+conservative there.
+
+.. figure:: plots/band_power.png
+
+   Lock edges against input power at typical, trim code 1: the model fitted at
+   typical and the transistors' edge search (make band-power). The image is
+   generated by doc/plots/band_power.py.
+
+Control logic
+-------------
+
+tripler_ctrl samples en_req and trim_req on clk. Its trim register takes the
+sampled code only while en is low, en rises one cycle after the trim register
+holds the sampled request and falls one cycle after en_req is sampled low, and
+ready rises 16 cycles after en and falls on the edge that lowers en. Reset is
+asynchronous and active low: en and ready go low and the trim register returns
+to code 1.
+
+.. list-table:: tripler_ctrl
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - failed checks of the bench around the model
+     - 0 of 389
+     - logic bench, model
+   * - unknown outputs under and after reset
+     - 0
+     - logic bench, model
+   * - route violations after detailed routing
+     - 0
+     - flow bench
+   * - worst setup slack, slow and fast, 5% derate (ns)
+     - 12.835 and 13.398
+     - flow bench
+   * - worst hold slack, slow and fast, 5% derate (ns)
+     - 0.316 and 0.099
+     - flow bench
+
+The flow is the kit's stock OpenROAD flow (flow/run.sh) at 50 MHz. Its
+``make lvs`` target fails as installed and is not run.
+
+Devices
+-------
+
+The tank pair and the buffer use npn13G2 HBTs. At the tank's 0.575 mA a device,
+with the collector-emitter voltage that the design gives it, one npn13G2 reaches
+far higher frequencies than the fastest sg13_lv_nmos at the same current and
+voltage (device bench, schematic, make devices):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - npn13G2 fT / fmax (GHz)
+     - sg13_lv_nmos fT / fmax (GHz)
+     - fT ratio
+   * - typical
+     - 313 / 297
+     - 66 / 112
+     - 4.7
+   * - slow
+     - 211 / 200
+     - 53 / 84
+     - 4.0
+   * - slow_cold
+     - 323 / 278
+     - 66 / 114
+     - 4.9
+   * - fast
+     - 456 / 435
+     - 78 / 124
+     - 5.8
+
+fT is taken where |h21| falls to 1 and fmax where the unilateral gain falls to 1.
+The NMOS width is the fastest of 2 to 24 um at that current (2 um, or 6 um at
+slow), with the kit's RF model. An NMOS pair would reach 60 GHz only with much
+more current and capacitance, while the smallest npn13G2 (Nx 1) gives its gain
+with little capacitance in a tank that holds only about 80 fF a side.
+
+The price is breakdown. No HBT may exceed 1.5 V from collector to emitter at fast
+process, 125 C and 1.32 V. In the oscillator pair each emitter follows the higher
+base, so the collector-emitter voltage stays near Vbe. In the buffer it reaches
+about Vbe plus the output's peak swing a side plus the tank's, so the swing is
+what the limit bounds. The lock bench gives 0.968 V at fast and 125 C, so the
+output may grow by about 0.5 V a side before an HBT reaches 1.5 V. The buffer's
+base-collector junction binds first: 0.469 V of forward bias at fast against
+0.5 V.
+
+Phase noise
+-----------
+
+Within the lock range the output follows the input's phase multiplied by three,
+so its phase noise is that of the input plus 20 log(3), 9.5 dB, at offsets well
+inside the locking bandwidth. Far outside it the output tends to the free-running
+oscillator's own phase noise. This is an estimate: ngspice has no periodic noise
+analysis, and its devices are silent in transient, so no run gives the figure.
+
+Layout
+------
 
 .. figure:: plots/tripler_core_layout.png
 
    The drawn core (generator, cascode, oscillator with trim, bias), 108 by
    106 um. The image is generated by doc/plots/layout_plot.py from the built GDS.
 
-The project's rows on the injection ratio, the bias settling time and the
-loaded Q at code 3 miss, and the model and the control logic are not built.
-signoff/pending lists each open row with its figure.
+The core passes the kit's DRC deck and LVS (signoff/tripler_core.toml).
+
+Open rows
+---------
+
+signoff/pending lists each open row with its figure. On this version they are:
+
+- The injection ratio K is 0.33 to 0.47 over the corners (inject bench,
+  schematic) against the plan's 0.5 to 0.9. The lock rows that K was budgeted
+  for are met.
+- vb_hg settles 2.7 to 5.9 ns after enable (lock bench, extracted), and every bias
+  node 1.9 to 4.3 ns after it (bias bench, schematic), against the project's 1 ns.
+- The loaded tank Q at code 3 is 2.93 at slow and 2.95 at slow_cold (tank bench,
+  schematic) against the project's 3.
+- The model's upper lock edge at slow is 20.18 GHz against 20.5 GHz (fit bench).
+- At ff with worst-case passives, 1.20 V and 125 C, a crossing outside the
+  specification's corners, 20.5 GHz does not lock at code 2 (make crossings). Its
+  cause was not studied.

@@ -112,7 +112,9 @@ Findings
      - blocks the specification
      - K between 0.5 and 0.9 at every corner; bias tracks threshold
      - inject bench: K 0.33 to 0.47 over the corners, never near 1 (crossings in
-       the corner crossings document). The model refusing K of 1 or more is not built yet
+       the corner crossings document). The model stops with an error at K of 1 or
+       more (pytest on the model in Icarus), and the fit bench gives K 0.28 to 0.47
+       on the extracted core
    * - R12
      - the runs start with en low and the HBTs at zero current, where self-heating
        stalled ngspice at -40 C
@@ -145,8 +147,12 @@ Findings
      - blocks the specification
      - simulate both bracket ends first, require one locked and one unlocked,
        widen until they differ, else no figure
-     - not built yet: the rule stands in the pending entry of model_edges;
-       tripler.edges.lock_edges already raises on an unbracketed edge (pytest)
+     - model bench: tripler.model.search_edges simulates both ends of each
+       bracket first, doubles a bracket whose ends agree at most four times and
+       gives no figure after that (pytest: a band wider than every bracket raises,
+       and a band 0.4 GHz wider than the model's is found by widening). At typical
+       the search took 16 lock runs and put the model's worse edge 4.55% of the
+       transistor lock range away
    * - S2
      - a start measured in a kicked free run with en already high misses an
        oscillator that starts late after enable
