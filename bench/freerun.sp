@@ -1,5 +1,6 @@
 * tripler free-running at the nominal trim code, from enable
 .include bench/tb_tripler.spice
+.include bench/tb_pins.spice
 .param ain=0 code1=0 code0=1
 
 .save v(xdut.tp) v(xdut.tn) i(vdd)

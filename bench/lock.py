@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from tripler import read  # noqa: E402
 from tripler.figures import band_figures, holds_lock, line  # noqa: E402
 from tripler.lock import crossings, lock_time, phase_drift, start_time, worst_drift  # noqa: E402
-from tripler.ngspice import kit_include, run_deck  # noqa: E402
+from tripler.ngspice import core_source, kit_include, run_deck  # noqa: E402
 from tripler.spectrum import harmonics, hrr, worse_leg  # noqa: E402
 
 T_EN = 0.20015e-9
@@ -26,13 +26,6 @@ INPUTS = {"19g5": 19.5e9, "20g0": 20.0e9, "20g5": 20.5e9}
 # (the generator's current moves the tank), so codes are ranked against this rather than 60 GHz
 FREE_TARGET = 62.5e9
 NOMINAL_CODE = 1
-
-
-def core_source(netlist):
-    body = re.search(r"(?ims)^\.subckt\s+tripler_core\b(.*?)^\.ends", netlist)
-    if not body:
-        raise SystemExit("no tripler_core in the netlist")
-    return "schematic" if re.search(r"(?im)^x\S*\s.*\btripler_osc\b", body.group(1)) else "extracted"
 
 
 SOURCE = core_source(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
@@ -61,6 +54,7 @@ def simulate(name, params, stop, saved):
         f".include {netlist}",
         kit_include(netlist.read_text()),
         f".include {ROOT}/bench/tb_tripler.spice",
+        f".include {ROOT}/bench/tb_pins.spice",
         ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
         ".control",
         "save " + " ".join(saved),

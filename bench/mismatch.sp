@@ -1,5 +1,6 @@
 * tripler locked at 20.0 GHz at the lock bench's trim code at typical, one mismatch sample a run
 .include bench/tb_tripler.spice
+.include bench/tb_pins.spice
 * code 1, held to the lock bench's choice by the trim_typical row
 .param fin=20g code1=0 code0=1
 

@@ -1,8 +1,8 @@
-* surroundings of the whole IP: source legs, reference current, enable, trim and loads
+* surroundings of the whole IP: source legs, reference current, pin inverters and loads
 
 .include spice/tripler.spice
 
-.param fin=20g ain=0.316 code1=0 code0=1 t_en=0.20015n noise=0.2m
+.param fin=20g ain=0.316 noise=0.2m
 
 vdd vdd 0 {vdd}
 
@@ -20,13 +20,9 @@ rsn snk inn 25
 * reference current from the chip's bias source
 ibias vdd ibias 100u
 
-* enable and trim through kit inverters; the enable edge sits 0.15 ps past 0.2 ns, off the
-* noise sources' time grid, because a step of a rounding residue onto it stopped a fast run
-ven en_b 0 pulse({vdd} 0 {t_en} 20p 20p 1 2)
+* enable and trim through kit inverters, from en_b, trim1_b and trim0_b that each bench drives
 xinven en en_b vdd 0 sg13g2_inv_1
-vtrim1 trim1_b 0 {vdd*(1-code1)}
 xinvtrim1 trim1 trim1_b vdd 0 sg13g2_inv_1
-vtrim0 trim0_b 0 {vdd*(1-code0)}
 xinvtrim0 trim0 trim0_b vdd 0 sg13g2_inv_1
 
 * the HBTs keep the kit's self-heating (selft 1); runs from en low converge with it at every corner

@@ -1,6 +1,6 @@
 import pytest
 
-from tripler.ngspice import failed, kit_include
+from tripler.ngspice import core_source, failed, kit_include
 
 
 def test_a_stopped_run_reads_failed():
@@ -23,3 +23,12 @@ def test_kit_include_without_a_kit_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(KeyError):
         kit_include(".subckt tripler_buf tp tn\n.ends\n")
+
+
+def test_core_source_tells_a_flat_core_from_its_leaves():
+    leaves = ".subckt tripler_core tp tn vdd vss\nxosc tp tn vdd vss tripler_osc\n.ends\n"
+    flat = ".subckt tripler_core tp tn vdd vss\nxq1 tp tn vss npn13G2\n.ends\n"
+    assert core_source(leaves) == "schematic"
+    assert core_source(flat) == "extracted"
+    with pytest.raises(SystemExit):
+        core_source(".subckt tripler_buf tp tn\n.ends\n")

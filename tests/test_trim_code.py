@@ -1,3 +1,4 @@
+import importlib.util
 import re
 import tomllib
 from pathlib import Path
@@ -7,11 +8,32 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def trim_row():
+def corner_rows(figure):
     config = tomllib.loads((ROOT / "signoff/tripler.toml").read_text())
-    rows = [row for row in config.get("spec", []) if row.get("figure") == "lock.trim_code"]
-    assert len(rows) == 1, "exactly one row must hold the lock bench's trim code"
-    return rows[0]
+    limits = tomllib.loads((ROOT / "signoff/tripler.limits.toml").read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    rows = {}
+    for row in config.get("spec", []):
+        if row.get("figure") != figure:
+            continue
+        assert row["min"] == row["max"], f"{row['name']} must hold one code"
+        assert row["reason"] and row["about"]
+        for corner in row.get("corners", corners):
+            assert corner not in rows, f"two rows hold {figure} at {corner}"
+            rows[corner] = row
+    assert set(rows) == set(corners), f"{figure} is held at {sorted(rows)}, not at every corner"
+    return rows
+
+
+def trim_row():
+    return corner_rows("lock.trim_code")["typical"]
+
+
+def cosim_codes():
+    spec = importlib.util.spec_from_file_location("cosim", ROOT / "bench/cosim.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench.CODES
 
 
 def deck_code(text):
@@ -30,6 +52,16 @@ def test_trim_row_holds_one_code_at_typical():
     assert row["corners"] == ["typical"]
     assert row["min"] == row["max"]
     assert row["reason"] and row["about"]
+
+
+def test_cosim_requests_the_lock_bench_code_at_every_corner():
+    picks = corner_rows("lock.trim_code")
+    pins = corner_rows("cosim.trim_code")
+    codes = cosim_codes()
+    assert set(codes) == set(picks)
+    for corner, row in picks.items():
+        assert codes[corner] == row["min"], f"the cosim bench requests {codes[corner]} at {corner}, the lock row holds {row['min']}"
+        assert pins[corner]["min"] == row["min"], f"the cosim pin row at {corner} differs from the lock row"
 
 
 def test_mismatch_runs_at_the_lock_bench_code():

@@ -10,6 +10,14 @@ def failed(log):
     return bool(_FAILED.search(log))
 
 
+def core_source(netlist_text):
+    # a flat core is Magic's extraction, a core over its leaves is the schematic
+    body = re.search(r"(?ims)^\.subckt\s+tripler_core\b(.*?)^\.ends", netlist_text)
+    if not body:
+        raise SystemExit("no tripler_core in the netlist")
+    return "schematic" if re.search(r"(?im)^x\S*\s.*\btripler_osc\b", body.group(1)) else "extracted"
+
+
 def kit_include(netlist_text):
     # the kit's inverter, unless the netlist already carries it
     if re.search(r"(?im)^\.subckt\s+sg13g2_inv_1\b", netlist_text):
