@@ -21,7 +21,7 @@ CODES = {"typical": 1, "slow": 0, "slow_cold": 1, "fast": 3}
 NOMINAL_CODE = 1
 
 # tripler_ctrl raises en on the second clock edge after reset when the request is the
-# nominal code, and on the third otherwise. en reaches half supply at the pin about 0.34 ns
+# nominal code, and on the third otherwise. en reaches half supply at the pin 0.29 to 0.36 ns
 # after its clock edge; the stop leaves 7 ns after that and, like every edge of the bench,
 # lies 0.15 ps off the 0.1 ps grid of the noise sources' steps
 FIRST_EDGE = 0.30015e-9

@@ -82,7 +82,7 @@ The project needs signoff, the sign-off tool installed on these machines. Only t
 
 | configuration | kind | judges |
 |---|---|---|
-| signoff/tripler.toml | models | the whole IP on the extracted core at every corner (lock, freerun), HRR2 under mismatch on the schematic (mismatch); the specification's rows (signoff/tripler.limits.toml, a locked copy) and the project's own |
+| signoff/tripler.toml | models | the whole IP on the extracted core at every corner (lock, freerun, cosim), HRR2 under mismatch on the schematic (mismatch); the specification's rows (signoff/tripler.limits.toml, a locked copy) and the project's own |
 | signoff/tripler_blocks.toml | models | the leaf blocks on the schematic with the drawn core's wire loads (hg, inject, tank, buf, bias, bias_loop) |
 | signoff/tripler_core.toml | analog | the drawn core alone: DRC, LVS and one row on its extracted netlist |
 
@@ -111,12 +111,13 @@ layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic devi
 
 ## Benches
 
-lock, freerun and mismatch are benches of signoff/tripler.toml, core is the bench of signoff/tripler_core.toml, and the others belong to signoff/tripler_blocks.toml.
+lock, freerun, cosim and mismatch are benches of signoff/tripler.toml, core is the bench of signoff/tripler_core.toml, and the others belong to signoff/tripler_blocks.toml. The whole-IP benches share their surroundings (bench/tb_tripler.spice); lock, freerun and mismatch drive en and trim from the ideal sources of bench/tb_pins.spice, and cosim drives them from tripler_ctrl (bench/tb_ctrl.spice).
 
 | bench | kind | what it does |
 |---|---|---|
 | lock | command, bench/lock.py | four free-running runs (input off, seeded source noise, enable at 0.2 ns, 6 ns past enable), then the three inputs at the chosen code to 7.2 ns, two ngspice runs at a time; tags its figures extracted when the core in its netlist is flat |
 | freerun | deck | the whole IP free-running at the nominal code, on the extracted core; the target of the planted fault core_enable_to_vss |
+| cosim | command, bench/cosim.py | the whole IP from reset with tripler_ctrl in Icarus (ngspice's d_cosim) driving en and trim through two kit inverters a pin, 20.0 GHz at the lock bench's code for the corner, one run a corner to 7 ns after en; drift, trim code on the pins before en, en's rise time and the lock time after en |
 | mismatch | command, bench/mismatch.py and bench/mismatch.sp | 20.0 GHz at the lock bench's trim code at typical on the schematic core, one mismatch sample a run; no HRR from an unlocked sample |
 | hg | deck | generator behind 25 ohm legs into the cascode: quiescent current, current under drive, third harmonic |
 | inject | deck | x-node impedance at 20, 40 and 60 GHz, short-circuit injection current and K |
