@@ -125,6 +125,7 @@ def simulate(name, lines):
         f".include {netlist}",
         kit_include(netlist.read_text()),
         f".include {ROOT}/bench/tb_tripler.spice",
+        f".include {ROOT}/bench/tb_pins.spice",
         *lines,
     ])
     return folder

@@ -32,22 +32,27 @@ def suffix(power):
     return "" if power == 0 else f"_{'m' if power < 0 else 'p'}{abs(power):g}dbm"
 
 
+# the model gives every edge; a transistor search that found no bracket leaves its power out
 series = {}
 for kind in ("edge", "transistor"):
     for side in ("low", "high"):
-        names = [f"{kind}_{side}{suffix(power)}_ghz" for power in POWERS]
-        missing = [name for name in names if name not in figures]
-        if missing:
+        names = {power: f"{kind}_{side}{suffix(power)}_ghz" for power in POWERS}
+        missing = [name for name in names.values() if name not in figures]
+        if kind == "edge" and missing:
             raise SystemExit(f"{log}: no {', '.join(missing)}")
-        series[kind, side] = [figures[name][0] for name in names]
+        for name in missing:
+            print(f"no {name} in {log}: its search found no edge, see the log")
+        series[kind, side] = [(power, figures[name][0]) for power, name in names.items() if name in figures]
 code = int(figures["trim_code"][0])
-source = figures["transistor_low_ghz"][1]
+source = figures["trim_code"][1]
 
 figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
 axes.axhspan(19.5, 20.5, color="0.9", label="specified inputs")
 for side in ("low", "high"):
-    axes.plot(POWERS, series["edge", side], "-", color="tab:blue", label="model" if side == "low" else None)
-    axes.plot(POWERS, series["transistor", side], "o", color="tab:red", label=f"transistors ({source})" if side == "low" else None)
+    for kind, style, color, label in (("edge", "-", "tab:blue", "model"), ("transistor", "o", "tab:red", f"transistors ({source})")):
+        points = series[kind, side]
+        axes.plot([power for power, _ in points], [edge for _, edge in points], style, color=color,
+                  label=label if side == "low" else None)
 axes.set_xlabel("input power (dBm, available)")
 axes.set_ylabel("lock edge, input (GHz)")
 axes.set_title(f"locked band at typical, trim code {code}", fontsize=10)
