@@ -100,5 +100,13 @@ def test_search_refuses_a_band_that_is_not_one_piece():
     def trial(frequencies):
         return [not (19.3e9 < frequency < 19.4e9) and 19.0e9 < frequency < 20.9e9 for frequency in frequencies]
 
-    with pytest.raises(ValueError, match="unlocked while"):
+    with pytest.raises(ValueError, match="not one piece"):
         search_edges(trial, 19.23e9, 20.93e9)
+
+
+def test_search_follows_a_band_shifted_past_the_model():
+    # the model's band lies below the transistors' and is narrower, as at low input power
+    trial, calls = band(20.57e9, 20.95e9)
+    (low, high), _ = search_edges(trial, 20.19e9, 20.45e9)
+    assert low == pytest.approx(20.57e9, abs=5e6)
+    assert high == pytest.approx(20.95e9, abs=5e6)

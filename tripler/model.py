@@ -53,12 +53,31 @@ def edge_error_pct(model, transistor):
     return 100 * max(abs(model_low - low), abs(model_high - high)) / (high - low)
 
 
+def _brackets(trials):
+    # the band's outermost locked trials, each with the nearest unlocked trial beyond it
+    locked = sorted(frequency for frequency, verdict in trials.items() if verdict)
+    if not locked:
+        return {}
+    holes = [frequency for frequency, verdict in trials.items() if not verdict and locked[0] < frequency < locked[-1]]
+    if holes:
+        raise ValueError(f"{holes[0]:.6g} Hz is unlocked between locked trials, the band is not one piece")
+    below = [frequency for frequency, verdict in trials.items() if not verdict and frequency < locked[0]]
+    above = [frequency for frequency, verdict in trials.items() if not verdict and frequency > locked[-1]]
+    brackets = {}
+    if below:
+        brackets["low"] = (locked[0], max(below))
+    if above:
+        brackets["high"] = (locked[-1], min(above))
+    return brackets
+
+
 def search_edges(trial, model_low, model_high, start=100e6, step=10e6, widenings=4, jobs=4):
     """Lock-range edges of `trial`, bracketed about the model's edges.
 
     trial takes a list of input frequencies and returns one lock verdict for each.
-    Both ends of each bracket are simulated first. A bracket whose ends agree is
-    widened, its span doubling at most `widenings` times, and one that never splits raises.
+    Both ends of each bracket are simulated first. While an edge has no locked trial
+    with an unlocked one beyond it, its bracket about the model's edge is widened,
+    the span doubling at most `widenings` times, and an edge still open then raises.
     """
     trials = {}
 
@@ -70,34 +89,20 @@ def search_edges(trial, model_low, model_high, start=100e6, step=10e6, widenings
                 raise ValueError(f"{len(verdicts)} verdicts for {len(frequencies)} trials")
             trials.update(zip(frequencies, map(bool, verdicts)))
 
-    # each edge has a locked end on the band's side (near) and an unlocked end beyond it (far)
-    outward = {"low": -1.0, "high": 1.0}
     edges = {"low": float(model_low), "high": float(model_high)}
     if not edges["high"] > edges["low"]:
         raise ValueError("the model's edges enclose no band")
-    ends = {name: (edge - outward[name] * start, edge + outward[name] * start) for name, edge in edges.items()}
-    spans = dict.fromkeys(edges, start)
-    brackets = {}
+    span = start
     for attempt in range(widenings + 1):
-        run([frequency for name, pair in ends.items() if name not in brackets for frequency in pair])
-        for name, (near, far) in list(ends.items()):
-            if name in brackets:
-                continue
-            if trials[near] and not trials[far]:
-                brackets[name] = (near, far)
-            elif trials[far] and not trials[near]:
-                raise ValueError(f"{name} edge: {near:.6g} Hz is unlocked while {far:.6g} Hz beyond it is locked")
-            else:
-                spans[name] *= 2
-                if trials[near]:
-                    ends[name] = (far, edges[name] + outward[name] * spans[name])
-                else:
-                    ends[name] = (edges[name] - outward[name] * spans[name], near)
+        brackets = _brackets(trials)
+        run([edge + sign * span for name, edge in edges.items() if name not in brackets for sign in (-1, 1)])
+        brackets = _brackets(trials)
         if len(brackets) == len(edges):
             break
+        span *= 2
     missing = [name for name in edges if name not in brackets]
     if missing:
-        raise ValueError(f"{' and '.join(missing)} edge not bracketed after {widenings} widenings of the model's edge")
+        raise ValueError(f"{' and '.join(missing)} edge not bracketed within {span / 2:.4g} Hz of the model's edge")
 
     # split the open brackets together, with as many trials as the run's threads
     while True:
