@@ -66,8 +66,10 @@ module tripler_model #(
 
   always @(k) if (k >= 1.0) $fatal(1, "tripler_model: injection ratio K = %0.3f, Adler's relation needs K < 1", k);
 
-  // start-up after enable
-  always @(posedge en) t_enable = $realtime / SECOND;
+  // start-up from the moment that enable, reference and a starting code are all present
+  wire running = en && ibias >= IBIAS_MIN && f0 > 0.0;
+
+  always @(posedge running) t_enable = $realtime / SECOND;
 
   initial begin
     phi = 0.0;
@@ -78,7 +80,7 @@ module tripler_model #(
     forever begin
       #(STEP * SECOND);
       injection = injection + 2.0 * PI * STEP * 3.0 * in_freq;
-      if (en && ibias >= IBIAS_MIN && f0 > 0.0) begin
+      if (running) begin
         envelope = 1.0 - $exp(-($realtime / SECOND - t_enable) * $ln(10.0) / T_START);
 
         // phase of the injection against the output: d(phi)/dt = 2 pi (detuning - fL sin(phi)),

@@ -74,7 +74,7 @@ make sim-lock          # the whole IP at the typical corner: code choice and the
 bash .ci/run           # installs the packages, builds the netlists and the layout, runs pytest and signoff
 ```
 
-`make layout` draws the core in Magic and writes build/layout/tripler_core.mag and .gds, with the LVS schematic build/tripler_core_lvs.spice. `make extracted` writes build/layout/tripler_core_sim.spice, signoff's extraction of the core (`signoff extract`, which refuses a layout that does not match) with the parallel fingers of each device joined by layout/merge_fingers.py. `make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), on signoff/tripler.toml or, for a block bench, signoff/tripler_blocks.toml, prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. The lock bench runs two ngspice processes at once within a corner, and TRIPLER_JOBS sets another count. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package. `make crossings` runs each block bench and the lock bench once at the crossings of the ranges, outside CI. `make flow` takes tripler_ctrl through the stock OpenROAD flow and prints its route violations and worst slacks. `make check` runs pytest and the three sign-off configurations. `make devices` runs the device bench (bench/devices.sp) at typical, fast, slow and slow_cold and prints the transit frequency and fmax of one tank-pair npn13G2 and of the fastest sg13_lv_nmos width at the same current and voltage. The bench has no row, so signoff/tripler_blocks.toml lists it but `signoff run` does not run it. `make plots` runs every script in doc/plots. It makes the layout and the freerun run at typical itself, and a script whose run is missing (`make sim-lock`, or a whole `signoff run signoff/tripler.toml` for the free-running frequencies) stops the target with the command that makes it.
+`make layout` draws the core in Magic and writes build/layout/tripler_core.mag and .gds, with the LVS schematic build/tripler_core_lvs.spice. `make extracted` writes build/layout/tripler_core_sim.spice, signoff's extraction of the core (`signoff extract`, which refuses a layout that does not match) with the parallel fingers of each device joined by layout/merge_fingers.py. `make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), on signoff/tripler.toml or, for a block bench, signoff/tripler_blocks.toml, prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. The lock bench runs two ngspice processes at once within a corner, and TRIPLER_JOBS sets another count. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package. `make crossings` runs each block bench and the lock bench once at the crossings of the ranges, outside CI. `make flow` takes tripler_ctrl through the stock OpenROAD flow and prints its route violations and worst slacks. `make model` runs the model bench at typical (the fit and the transistors' edge search), `make logic` the logic bench, and `make band-power` the model bench at four input powers with its plot. `make check` runs pytest and the three sign-off configurations. `make devices` runs the device bench (bench/devices.sp) at typical, fast, slow and slow_cold and prints the transit frequency and fmax of one tank-pair npn13G2 and of the fastest sg13_lv_nmos width at the same current and voltage. The bench has no row, so signoff/tripler_blocks.toml lists it but `signoff run` does not run it. `make plots` runs every script in doc/plots. It makes the layout and the freerun run at typical itself, and a script whose run is missing (`make sim-lock`, or a whole `signoff run signoff/tripler.toml` for the free-running frequencies) stops the target with the command that makes it.
 
 ## Sign-off
 
@@ -135,6 +135,9 @@ lock, freerun, cosim, mismatch, fit, model, logic and flow are benches of signof
 | cosim | command, bench/cosim.py | the whole IP from reset with tripler_ctrl in Icarus (ngspice's d_cosim) driving en and trim through two kit inverters a pin, 20.0 GHz at the lock bench's code for the corner, one run a corner to 7 ns after en; drift, trim code on the pins before en, en's rise time and the lock time after en |
 | mismatch | command, bench/mismatch.py and bench/mismatch.sp | 20.0 GHz at the lock bench's trim code at typical on the schematic core, one mismatch sample a run; no HRR from an unlocked sample |
 | flow | command, bench/flow.py | tripler_ctrl through the kit's stock OpenROAD flow (flow/run.sh), once: violations left after detailed routing and the worst setup and hold slack at slow and fast |
+| fit | command, bench/model.py --fit-only | the model's block runs at each corner on the extracted core: the four free-running runs, the tail current, the injected current at 0 and -3 dBm, the generator's gate bias that draws the driven DC current, and the tank's impedance at each code; then the model in Icarus gives its lock edges at the code that the lock bench takes |
+| model | command, bench/model.py | the fit at typical, then the transistors' edge search about the model's edges (both ends of each bracket first, widened while they agree, split in thirds to 10 MHz, four lock runs at a time) |
+| logic | command, bench/logic.py | tripler_ctrl's self-checking bench around the model and its reset test, in Icarus |
 | hg | deck | generator behind 25 ohm legs into the cascode: quiescent current, current under drive, third harmonic |
 | inject | deck | x-node impedance at 20, 40 and 60 GHz, short-circuit injection current and K |
 | tank | deck | loaded tank Q at trim codes 0 and 3 with every load |
@@ -142,6 +145,8 @@ lock, freerun, cosim, mismatch, fit, model, logic and flow are benches of signof
 | bias | deck | bias currents, settling time, off current, and the time each branch takes to reach half its current |
 | bias_loop | deck | loop gain of the vb_hg driver, opened at its sense input by voltage and current injection, with the generator gates as the load: phase margin and unity-gain frequency |
 | core | deck | the drawn core alone with en high and no input: direct current into the tank nodes |
+| devices | deck with post, bench/devices.sp and bench/devices.py | fT and fmax of one tank-pair npn13G2 and of the fastest sg13_lv_nmos at the same current and voltage; no row, run by make devices |
+| band_power | command, bench/model.py --powers | the model bench at -6, -3, 0 and +3 dBm (bench/sweeps.toml), outside CI: make band-power |
 
 ## Measurement package
 
