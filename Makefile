@@ -10,7 +10,7 @@ CORE_LEAVES := tripler_hg tripler_cascode tripler_osc tripler_bias
 # xschem wants a ~/.xschem folder, and CI runs with an empty HOME
 XSCHEM_HOME := $(CURDIR)/build/home
 
-.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings logic flow model band-power devices plots clean
+.PHONY: all deps netlists layout extracted wiring test signoff signoff-blocks signoff-core check crossings logic flow model model-corners band-power devices plots clean
 
 all: netlists
 
@@ -66,7 +66,9 @@ signoff-blocks: deps netlists
 signoff-core: deps netlists layout
 	signoff run signoff/tripler_core.toml
 
-check: netlists test signoff signoff-blocks signoff-core
+# the three configurations side by side, so the small two fill the main one's idle cores
+check: netlists test
+	$(MAKE) -j3 signoff signoff-blocks signoff-core
 
 # each block bench once at every crossing; results land in build/crossings, misses included
 CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives
@@ -94,6 +96,10 @@ flow:
 # the model's fit at one corner, and at typical its edges against the transistors' edge search
 model: deps netlists extracted
 	signoff sim $(CONFIG) model --corner typical
+
+# the model's fit at every corner, outside CI
+model-corners: deps netlists extracted
+	signoff sim -j 4 $(CONFIG) fit --corner typical,slow,slow_cold,fast
 
 # lock edges of the model and the transistors from -6 to +3 dBm at typical, about 100 CPU minutes
 band-power: deps netlists extracted
