@@ -25,7 +25,7 @@ NOMINAL_CODE = 1
 # after its clock edge; the stop leaves 7 ns after that and, like every edge of the bench,
 # lies 0.15 ps off the 0.1 ps grid of the noise sources' steps
 FIRST_EDGE = 0.30015e-9
-PERIOD = 20e-9
+PERIOD = 1e-9
 EDGE_TO_PIN = 0.5e-9
 AFTER_EN = 7e-9
 SAVED = ["v(outp)", "v(outn)", "v(en)", "v(trim1)", "v(trim0)"]

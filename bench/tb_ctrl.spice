@@ -2,9 +2,12 @@
 
 .param code1=0 code0=1
 
-* 50 MHz clock and a reset pulse; the clock's first edge comes 130 ps after the reset's release
-* the reset falls after the start, because Icarus sees no negative edge on an input held low from time 0
-vclk clk 0 pulse(0 {vdd} 0.30015n 50p 50p 9.95n 20n)
+* the clock runs at 1 GHz here, not the chip's 50 MHz, so that the logic's sequence from reset
+* to en takes 1 to 2 ns of the run rather than 20 to 40 ns of an idle IP at the whole-IP step
+* limit; the logic counts cycles, and its timing at 50 MHz is the flow bench's. The clock's first
+* edge comes 130 ps after the reset's release, and the reset falls after the start, because
+* Icarus sees no negative edge on an input held low from time 0
+vclk clk 0 pulse(0 {vdd} 0.30015n 50p 50p 0.45n 1n)
 vrst rst_n 0 pulse({vdd} 0 20.15p 50p 50p 100p 1)
 venreq en_req 0 {vdd}
 vtrimreq1 trim_req1 0 {vdd*code1}
