@@ -11,12 +11,14 @@ surroundings are bench/tb_tripler.spice, shared with the lock, freerun and
 mismatch benches. Those benches drive en_b, trim1_b and trim0_b from the ideal
 sources of bench/tb_pins.spice, while the cosim bench drives them from the
 logic through bench/tb_ctrl.spice. The input is 20.0 GHz at 0 dBm throughout,
-and the requested code is the lock bench's pick at the corner.
+and the requested code is the lock bench's pick at the corner. The lock bench
+keeps its ideal sources, because a run with the logic costs more than a lock
+run, so the logic acts in one whole-circuit run a corner, this one.
 
 =========================  ==============================  ==========================================
 stage                      element                         setting
 =========================  ==============================  ==========================================
-clock                      pulse source                    50 MHz, 50 ps edges
+clock                      pulse source                    1 GHz, 50 ps edges
 reset                      pulse source                    rst_n falls at 20 ps, high again at 220 ps
 requests                   DC sources                      en_req high, trim_req at the corner's code
 into the logic             adc_bridge                      threshold at half supply, 1 ps delay
@@ -35,21 +37,26 @@ the pin is that of a kit cell loaded by the IP.
 
 Sequence and run length
 -----------------------
+The bench clocks the logic at 1 GHz, not at the chip's 50 MHz. The logic counts
+cycles, so its sequence is the same, and its timing at 50 MHz is judged by the
+flow bench. At 50 MHz the IP sat off for 20 or 40 ns of each run at the whole-IP
+step limit, which cost 372 to 755 s of CPU a corner, and the four runs together
+took about 37 CPU minutes of the CI run (figures below).
+
 Reset loads trim with the nominal code 1, which reaches the pins at 0.39 ns.
 The first clock edge crosses half supply at 0.325 ns, 0.13 ns after the reset's
 release, and samples the request. When the request is code 1, en rises on the
-second edge (20.3 ns). Any other code is loaded on the second edge, and en
-rises on the third (40.3 ns). en reaches half supply at the pin 0.29 to 0.36 ns
-after its clock edge. The stop allows 0.5 ns for that delay and 7 ns after it,
-at 27.80015 ns or 47.80015 ns. With the first edge as early as the reset
-allows, the logic alone sets 20 or 40 ns of the run, during which the IP is off
-while the input, the noise and the 0.19 ps step limit run on.
+second edge (1.3 ns). Any other code is loaded on the second edge, and en rises
+on the third (2.3 ns). en reaches half supply at the pin 0.29 to 0.36 ns after
+its clock edge. The stop allows 0.5 ns for that delay and 7 ns after it.
 
 The bench prints the drift at 20.0 GHz over the last two 1 ns windows, the
 time at which en crosses half supply at the pin, its 10 to 90% rise time, the
 code read from trim1 and trim0 as en passes 10% of the supply, and the lock
 time after en at the pin. The figures below are from `signoff sim
-signoff/tripler.toml cosim` at each corner on the extracted core.
+signoff/tripler.toml cosim` at each corner on the extracted core, first with
+the 50 MHz clock, one corner at a time, and then with the 1 GHz clock, the four
+corners side by side.
 
 =========  ====  ===========  =========  =======  ==========  =======
 corner     code  drift (deg)  en at the  en rise  lock after  CPU (s)
@@ -61,15 +68,23 @@ slow_cold  1     1.02         20.682     203.5    3.291       418
 fast       3     0.48         40.615     104.5    1.136       755
 =========  ====  ===========  =========  =======  ==========  =======
 
-The code on the pins before en equals the request at every corner. The CPU
-times are the user time of one `signoff sim` at one corner, on a machine shared
-with other ngspice runs. Every corner costs more than 6 CPU minutes, and the
-codes other than 1 cost 1.6 to 2 times as much as code 1, because most of each
-run is the IP off. The step limit cannot be raised for the stretch with en low
-alone: ngspice keeps one limit for a transient, and a train of breakpoints that
-held the step down after en cut the mean step to 0.043 ps in a trial RC deck,
-because ngspice shortens the step after every breakpoint. The arrangement above
-is therefore the cheapest that keeps the logic's own sequence.
+=========  ====  ===========  =========  =======  ==========
+corner     code  drift (deg)  en at the  en rise  lock after
+           1 GHz clock        pin (ns)   (ps)     en (ns)
+=========  ====  ===========  =========  =======  ==========
+typical    1     0.57         1.642      159.3    1.844
+slow       0     0.53         2.685      230.0    2.472
+slow_cold  1     1.04         1.682      203.5    3.308
+fast       3     0.50         2.615      104.5    1.120
+=========  ====  ===========  =========  =======  ==========
+
+The code on the pins before en equals the request at every corner, and en's
+edge at the pin is the same with either clock. The CPU times are the user time
+of one `signoff sim` at one corner, on a machine shared with other ngspice runs.
+The step limit cannot be raised for the stretch with en low alone: ngspice keeps
+one limit for a transient, and a train of breakpoints that held the step down
+after en cut the mean step to 0.043 ps in a trial RC deck, because ngspice
+shortens the step after every breakpoint.
 
 Failures on the way
 -------------------
