@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # Writes doc/plots/lock_typical.png from the lock bench's 20.0 GHz run at typical.
-# Run after `make sim-lock`, from the project's root.
+# Run after `make sim-lock`, from the project's root, or name the lock bench's typical folder of a whole run.
 import sys
 from pathlib import Path
 
@@ -18,7 +18,7 @@ from tripler.figures import parse  # noqa: E402
 from tripler.spectrum import harmonics  # noqa: E402
 
 FIN = 20e9
-RUNS = ROOT / "build/signoff/tripler.sim.lock/spec/lock/typical"
+RUNS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/tripler.sim.lock/spec/lock/typical"
 
 # the code that the bench printed, because a band that fails leaves a second code's runs beside the first
 log = RUNS / "command.log"

@@ -2,7 +2,7 @@
 
 riser-tripler is a 60 GHz injection-locked frequency tripler IP in IHP SG13G2 for a short-range 60 GHz link chip. It takes the synthesizer's differential 20 GHz signal and delivers a 60 GHz output locked to three times the input. A class-C NMOS pair generates the third harmonic, a capacitively cross-coupled cascode rejects the even harmonics, and a differential notch across the generator drains removes the fundamental before the current is injected into an HBT cross-coupled oscillator. A tuned common-emitter buffer drives the next stage.
 
-This version holds lock over the whole 19.5 to 20.5 GHz input band at the four corners of the specification, with one trim code per corner, on the extracted drawn core. The core (generator, cascode, oscillator with its trim, bias) is drawn in Magic, passes DRC and LVS, and every whole-IP bench simulates its extracted netlist with the notch, the buffer and the coils around it. The real-number model and the control logic are open, and signoff/pending lists each open row with its best figure.
+This version holds lock over the whole 19.5 to 20.5 GHz input band at the four corners of the specification, with one trim code per corner, on the extracted drawn core. The core (generator, cascode, oscillator with its trim, bias) is drawn in Magic, passes DRC and LVS, and every whole-IP bench simulates its extracted netlist with the notch, the buffer and the coils around it. A real-number SystemVerilog model, fitted at typical to block runs on the same netlist, places its lock edges within 4.55% of the transistors' lock range. The control logic tripler_ctrl passes its self-checking bench and reset test, goes through the kit's stock OpenROAD flow with positive slack at slow and fast, and drives en and trim in one whole-circuit run at each corner. signoff/pending lists each open row with its best figure, and doc/datasheet.rst is the reference manual.
 
 ## Block diagram
 
@@ -14,6 +14,8 @@ This version holds lock over the whole 19.5 to 20.5 GHz input band at the four c
             │   tripler_notch across xp-xn:          tripler_buf Q7,Q8, neutralised ── outp,outn (Lb, 50 fF a side)
             │   Cg, Lp ‖ Cp, Cg
  ibias ── tripler_bias ── vb_hg, vb_osc, vb_buf          en, trim1, trim0 (static CMOS)
+
+ clk, rst_n, en_req, trim_req ── tripler_ctrl ── en, trim1, trim0, ready
 ```
 
 | block | file | content |
@@ -27,6 +29,8 @@ This version holds lock over the whole 19.5 to 20.5 GHz input band at the four c
 | tripler_core | spice/tripler_core.spice, layout/tripler_core.tcl | generator, cascode, oscillator and bias: the drawn core and its schematic level |
 | tripler | spice/tripler.spice | the whole IP: core, notch, buffer and the seven coils (gate coils 550 pH, tank coils 77 pH) |
 | coil | models/coil.spice | inductor with the series resistance for Q = 9 at 60 GHz |
+| tripler_ctrl | rtl/tripler_ctrl.sv | the control register: samples en_req and trim_req, loads trim only with en low, raises en one cycle after trim holds the request and ready 16 cycles after en |
+| tripler_model | model/tripler_model.sv | the real-number model: Adler's phase equation with the lock half-range fL = (f0/2Q) K/sqrt(1-K^2), start-up after enable, an error for K of 1 or more |
 
 ## Ports
 
