@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from tripler import read  # noqa: E402
 from tripler.figures import line  # noqa: E402
 from tripler.lock import crossings, lock_time, phase_drift, worst_drift  # noqa: E402
-from tripler.ngspice import core_source, kit_include, run_deck  # noqa: E402
+from tripler.ngspice import core_source, run_deck, whole_ip  # noqa: E402
 
 FIN = 20.0e9
 
@@ -50,14 +50,7 @@ def compile_ctrl(folder):
 
 
 def simulate(folder, code, stop):
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    run_deck(folder, [
-        "* tripler whole circuit with tripler_ctrl in d_cosim",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {netlist}",
-        kit_include(netlist.read_text()),
-        f".include {ROOT}/bench/tb_tripler.spice",
-        f".include {ROOT}/bench/tb_ctrl.spice",
+    run_deck(folder, whole_ip("tripler whole circuit with tripler_ctrl in d_cosim", "tb_ctrl.spice") + [
         f".param fin={FIN:.4g} code1={code >> 1} code0={code & 1}",
         ".control",
         # XSPICE devices drop trtol to 1 for the whole circuit; 7 keeps the lock bench's step control

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from tripler import read  # noqa: E402
 from tripler.figures import band_figures, holds_lock, line  # noqa: E402
 from tripler.lock import crossings, lock_time, phase_drift, start_time, worst_drift  # noqa: E402
-from tripler.ngspice import core_source, kit_include, run_deck  # noqa: E402
+from tripler.ngspice import core_source, run_deck, whole_ip  # noqa: E402
 from tripler.spectrum import harmonics, hrr, worse_leg  # noqa: E402
 
 T_EN = 0.20015e-9
@@ -47,14 +47,7 @@ SETTLING = ["v(xdut.xcore.vb_hg)", "v(xdut.xp)", "v(xdut.xn)", f"v(xdut.xcore.{i
 def simulate(name, params, stop, saved):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    run_deck(folder, [
-        f"* tripler {name}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {netlist}",
-        kit_include(netlist.read_text()),
-        f".include {ROOT}/bench/tb_tripler.spice",
-        f".include {ROOT}/bench/tb_pins.spice",
+    run_deck(folder, whole_ip(f"tripler {name}", "tb_pins.spice") + [
         ".param " + " ".join(f"{key}={value}" for key, value in params.items()),
         ".control",
         "save " + " ".join(saved),

@@ -18,7 +18,7 @@ import lock  # noqa: E402
 from tripler.figures import holds_lock, line  # noqa: E402
 from tripler.lock import phase_drift, worst_drift  # noqa: E402
 from tripler.model import edge_error_pct, injection_ratio, resonance, search_edges  # noqa: E402
-from tripler.ngspice import kit_include, run_deck  # noqa: E402
+from tripler.ngspice import run_deck, whole_ip  # noqa: E402
 
 AIN = 0.316
 BACKOFF_DB = 3
@@ -118,16 +118,7 @@ def block_deck():
 def simulate(name, lines):
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    run_deck(folder, [
-        f"* tripler model {name}",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {netlist}",
-        kit_include(netlist.read_text()),
-        f".include {ROOT}/bench/tb_tripler.spice",
-        f".include {ROOT}/bench/tb_pins.spice",
-        *lines,
-    ])
+    run_deck(folder, whole_ip(f"tripler model {name}", "tb_pins.spice") + lines)
     return folder
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from tripler.ngspice import core_source, failed, kit_include
+from tripler.ngspice import core_source, failed, kit_include, whole_ip
 
 
 def test_a_stopped_run_reads_failed():
@@ -32,3 +32,22 @@ def test_core_source_tells_a_flat_core_from_its_leaves():
     assert core_source(flat) == "extracted"
     with pytest.raises(SystemExit):
         core_source(".subckt tripler_buf tp tn\n.ends\n")
+
+
+def test_whole_ip_deck_head(monkeypatch, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tripler_buf tp tn\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("PDK_ROOT", "/kit")
+    head = whole_ip("tripler free0", "tb_pins.spice")
+    assert head[0] == "* tripler free0"
+    assert head[1:3] == [".include /run/header.spice", f".include {netlist}"]
+    assert head[3].startswith(".include /kit/ihp-sg13g2/")
+    assert head[4].endswith("bench/tb_tripler.spice") and head[5].endswith("bench/tb_pins.spice")
+
+
+def test_whole_ip_without_a_netlist_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(KeyError):
+        whole_ip("tripler free0", "tb_pins.spice")

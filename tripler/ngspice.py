@@ -25,6 +25,20 @@ def kit_include(netlist_text):
     return f".include {Path(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice')}"
 
 
+def whole_ip(title, pins):
+    # signoff's header and netlist, the kit's inverter, the IP's surroundings and the driver of its pins
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    bench = Path(__file__).resolve().parent.parent / "bench"
+    return [
+        f"* {title}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {netlist}",
+        kit_include(netlist.read_text()),
+        f".include {bench / 'tb_tripler.spice'}",
+        f".include {bench / pins}",
+    ]
+
+
 def run_deck(folder, lines, log="run.log"):
     folder = Path(folder)
     (folder / "deck.sp").write_text("\n".join(lines + [".end", ""]))
