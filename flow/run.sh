@@ -10,6 +10,9 @@ rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
 
+# the flow's own make runs alone: a caller's parallel make flags broke its floorplan step
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # synthesis to the final design, without LVS because make lvs fails as installed
 nice make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish
 
