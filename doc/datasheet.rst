@@ -241,10 +241,10 @@ in each of the last two 1 ns windows of a 7.2 ns run.
      - lock, extracted
    * - locked at 20.0 GHz with en and trim from tripler_ctrl (deg)
      - at most 10
-     - COSIM
-     - COSIM
-     - COSIM
-     - COSIM
+     - 0.57
+     - 0.53
+     - 1.04
+     - 0.50
      - cosim, extracted
 
 .. figure:: plots/lock_typical.png
@@ -303,15 +303,17 @@ given as 0 does not start. K of 1 or more stops the simulation with an error.
      - enable to steady oscillation
      - the free-running run at the chosen code
 
-The fit bench makes these runs at each corner on the same netlist as the lock
-bench (extracted core) and prints the parameters and the model's lock edges at
-the code that the lock bench takes. The model bench repeats the fit at typical
+The fit bench makes these runs on the same netlist as the lock bench (extracted
+core) and prints the parameters and the model's lock edges at the code that the
+lock bench takes. CI runs it at typical, where the specification compares the
+model with the transistors, and make model-corners runs it at the other corners.
+The model bench repeats the fit at typical
 and searches the transistors' edges: each edge is bracketed 100 MHz of input
 about the model's, both ends are simulated first, a bracket whose ends agree is
 widened by doubling, and the brackets are then split in thirds to 10 MHz, four
 lock runs at a time.
 
-.. list-table:: model at each corner (fit bench, parameters from extracted runs)
+.. list-table:: model at each corner (fit bench; typical in the CI run, the other corners by make model-corners; parameters from extracted runs)
    :header-rows: 1
 
    * - figure
@@ -385,10 +387,10 @@ to code 1.
      - 0
      - flow bench
    * - worst setup slack, slow and fast, 5% derate (ns)
-     - 12.835 and 13.398
+     - 12.822 and 13.393
      - flow bench
    * - worst hold slack, slow and fast, 5% derate (ns)
-     - 0.316 and 0.099
+     - 0.320 and 0.100
      - flow bench
 
 The flow is the kit's stock OpenROAD flow (flow/run.sh) at 50 MHz. Its
@@ -472,7 +474,10 @@ signoff/pending lists each open row with its figure. On this version they are:
   node 1.9 to 4.3 ns after it (bias bench, schematic), against the project's 1 ns.
 - The loaded tank Q at code 3 is 2.93 at slow and 2.95 at slow_cold (tank bench,
   schematic) against the project's 3.
-- The model's upper lock edge at slow is 20.18 GHz against 20.5 GHz (fit bench).
+- The model's upper lock edge at slow is 20.18 GHz, inside the transistors'
+  20.85 GHz and short of the 20.5 GHz input (make model-corners).
+- At fast the cosim bench's log warns that four rppd resistors of the core see
+  more voltage than the kit model's vmax. This was not looked into.
 - At ff with worst-case passives, 1.20 V and 125 C, a crossing outside the
   specification's corners, 20.5 GHz does not lock at code 2 (make crossings). Its
   cause was not studied.

@@ -130,8 +130,9 @@ Findings
      - blocks CI on 2 cores
      - code from short free-running runs, then three long runs; faults aim at the
        freerun bench
-     - CI on 8 cores: 16.8 minutes of wall time, 97 CPU minutes (see the end of
-       this document)
+     - CI on 8 cores: 24.2 minutes of wall time, 158 CPU minutes (see the end of
+       this document); the model bench's edge search is bracketed about the
+       model's edges and took 16 lock runs
    * - R14
      - a listed parent hides its children's layout
      - blocks the specification
@@ -217,13 +218,17 @@ Findings
 CI time
 -------
 
-The whole of .ci/run on a clean clone of this version, on 8 cores, took 16.8
-minutes of wall time and 97 minutes of CPU time (user and system, from the
-shell's time). An earlier clean-clone run with the same figures, with make
-crossings running at the lowest priority beside it, took 14.5 minutes and 79 CPU
-minutes. In that run the spec check of signoff/tripler.toml took 732 s and its
-planted fault 53 s, signoff/tripler_blocks.toml 44 s and signoff/tripler_core.toml
-under half a minute, as signoff reported them. The
+The whole of .ci/run on a clean clone of this version, on 8 cores, took 24.2
+minutes of wall time and 158 CPU minutes of user time (from the shell's time),
+with the three configurations run side by side. signoff reported 1271 s for the
+spec check of signoff/tripler.toml, 153 s for its three planted faults, 125 s
+for signoff/tripler_blocks.toml and under half a minute for
+signoff/tripler_core.toml. The model bench, whose fit and edge search run in
+sequence, ends last. The cosim bench clocks tripler_ctrl at 1 GHz: with the
+chip's 50 MHz clock each of its four runs spent 20 or 40 ns with the IP off at
+the whole-IP step limit, and the whole CI run took 38.8 minutes (a clean-clone
+run of an earlier commit of this version, which also fitted the model at every
+corner in CI). The
 whole-IP benches simulate the extracted core with its parallel fingers joined;
 with Magic's finger-by-finger netlist each run took about three times as
 long (251 s against 82 s for the free-running deck at typical).

@@ -45,7 +45,7 @@ This version holds lock over the whole 19.5 to 20.5 GHz input band at the four c
 
 ## Results
 
-The whole IP is judged on the extracted core in `signoff run signoff/tripler.toml`; its figures print `extracted`, meaning that the drawn core is Magic's extraction while the notch, the buffer and the coils, which the specification keeps outside the drawn core, stay schematic and lumped models (signoff's own table labels these rows schematic for that reason). HRR2 under mismatch is on the schematic, as the specification asks. Every figure below comes from the clean-clone run of `.ci/run` on this version (signoff/tripler.toml SIGNOFF OPEN, every failure on signoff/pending), whose timing is given under Sign-off. The lock bench picks the trim code at each corner from four free-running runs, the code whose free-running frequency lies nearest 62.5 GHz, and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
+The whole IP is judged on the extracted core in `signoff run signoff/tripler.toml`; its figures print `extracted`, meaning that the drawn core is Magic's extraction while the notch, the buffer and the coils, which the specification keeps outside the drawn core, stay schematic and lumped models (signoff's own table labels these rows schematic for that reason). HRR2 under mismatch is on the schematic, as the specification asks. Every figure below comes from the clean-clone run of `.ci/run` on this version (signoff/tripler.toml SIGNOFF OPEN with bias_settling its one open row, signoff/tripler_blocks.toml SIGNOFF OPEN, signoff/tripler_core.toml SIGNOFF PASS), whose timing is given under Sign-off. The lock bench picks the trim code at each corner from four free-running runs, the code whose free-running frequency lies nearest 62.5 GHz, and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
 
 | row | limit | typical | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
@@ -61,11 +61,21 @@ The whole IP is judged on the extracted core in `signoff run signoff/tripler.tom
 | core, buffer and bias power (mW) | at most 16 | 6.663 | | | | met |
 | highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 0.968 | met |
 | highest HBT base-collector forward voltage (V) | at most 0.5 | 0.339 | 0.245 | 0.236 | 0.469 | met |
+| locked at 20.0 GHz with en and trim from tripler_ctrl (deg, cosim) | at most 10 | 0.57 | 0.53 | 1.04 | 0.50 | met |
+| trim code on the pins as en rises (cosim) | the lock bench's code | 1 | 0 | 1 | 3 | met |
+| model's worse lock edge against the transistors' (% of their lock range, model bench) | at most 10 | 4.55 | | | | met |
+| model's lock edges at the lock bench's code (GHz of input, fit bench, model) | below 19.5 and above 20.5 | 19.238 and 20.931 | | | | met |
+| failed checks of tripler_ctrl's bench around the model (logic) | 0 | 0 of 389 | | | | met |
+| unknown outputs of tripler_ctrl under and after reset (logic) | 0 | 0 | | | | met |
+| route violations of tripler_ctrl after detailed routing (flow) | 0 | 0 | | | | met |
+| worst setup and hold slack at slow and fast, 5% derate (ns, flow) | at least 0 | 12.822 and 0.100 | | | | met |
 | vb_hg settled after enable (ns) | at most 1 | 4.097 | 5.947 | 5.247 | 2.747 | open |
 | vb_hg driver's loop phase margin (deg, bias_loop bench, schematic) | at least 45 | 46.2 | 46.3 | 51.7 | 45.5 | met |
 | generator, oscillator tail and buffer tail at half current after enable (ns, bias bench, schematic) | at most 5 | 1.63, 0.84, 0.95 | 2.19, 1.15, 1.29 | 3.06, 1.09, 1.24 | 1.21, 0.62, 0.72 | met |
 | injection ratio K (inject bench, schematic) | 0.5 to 0.9 | 0.38 | 0.33 | 0.47 | 0.34 | open |
 | loaded tank Q at code 3 (tank bench, schematic) | at least 3 | 3.33 | 2.93 | 2.95 | 3.67 | open |
+
+At typical the transistors' edge search gives 19.223 and 21.012 GHz of input at code 1, against the model's 19.238 and 20.931 GHz, from 16 lock runs. The model fitted at the other corners (make model-corners) and its band against input power (make band-power) are in the datasheet. At slow the model's band is half as wide as the transistors'.
 
 The codes span about 7 GHz at one corner, and the free-running frequency at one code spreads by about as much between slow and fast, because every capacitance of the tank moves with the corner while the coils do not. Under drive the locked band sits 2 to 2.5 GHz below the free-running frequency. At slow only code 0 starts, 4.6 ns after enable, and slow's band is the narrowest margin of the design: at 20.5 GHz it drifts 3.35 deg and gives 322.1 mVpp. The corner plan works these figures through Adler's relation, the notes on the extracted core and on its start at slow give the retune for the drawn core, and the corner crossings document gives the runs at the crossings of the ranges.
 
@@ -86,13 +96,22 @@ The project needs signoff, the sign-off tool installed on these machines. Only t
 
 | configuration | kind | judges |
 |---|---|---|
-| signoff/tripler.toml | models | the whole IP on the extracted core at every corner (lock, freerun, cosim), HRR2 under mismatch on the schematic (mismatch); the specification's rows (signoff/tripler.limits.toml, a locked copy) and the project's own |
+| signoff/tripler.toml | models | the whole IP on the extracted core at every corner (lock, freerun, cosim), HRR2 under mismatch on the schematic (mismatch), the model at typical (fit, model), tripler_ctrl (logic, flow); the specification's rows (signoff/tripler.limits.toml, a locked copy) and the project's own |
 | signoff/tripler_blocks.toml | models | the leaf blocks on the schematic with the drawn core's wire loads (hg, inject, tank, buf, bias, bias_loop) |
 | signoff/tripler_core.toml | analog | the drawn core alone: DRC, LVS and one row on its extracted netlist |
 
 signoff/tripler.toml lists tripler_core with its layout and names build/layout/tripler_core_sim.spice as its extracted netlist. Magic writes every finger of a device as an instance of its own, 210 in this core; joined into 52 instances with m, the free-running deck ran in 82 s instead of 251 s at typical and gave the same frequency and amplitude to five digits. signoff checks that this netlist matches the schematic and holds Magic's capacitance. The leaves stay in its cell list for the mismatch bench, which puts the core's schematic level (spice/tripler_core.spice) over them.
 
-The clean-clone run of `.ci/run` on this version (commit 7024739) took 16.8 minutes of wall time and 97 CPU minutes on 8 cores: signoff/tripler.toml SIGNOFF OPEN, signoff/tripler_blocks.toml SIGNOFF OPEN, signoff/tripler_core.toml SIGNOFF PASS. An earlier clean-clone run (commit cd1a70f, with `make crossings` running beside it at the lowest priority) gave the same figures in 14.5 minutes and 79 CPU minutes. The later commits change only documents.
+Four planted faults, each a patch that signoff applies to a copy of the project, show that the rows catch a designer's slip:
+
+| fault | configuration | slip | caught by |
+|---|---|---|---|
+| core_enable_to_vss | signoff/tripler.toml | the core's enable pin wired to vss at the top level | freerun_amplitude |
+| trim_lsb_size | signoff/tripler.toml | the trim LSB capacitors drawn at the MSB's size, in the schematic and the layout | model_band_high: the model fitted to that circuit gives no band over the inputs |
+| trim_gated_by_request | signoff/tripler.toml | tripler_ctrl's trim register gated by the sampled request instead of by en | logic_bench |
+| hbt_base_own_side | signoff/tripler_core.toml | each HBT's base drawn to its own collector's tank node | LVS |
+
+The clean-clone run of `.ci/run` on this version took 24.2 minutes of wall time and 158 CPU minutes on 8 cores, with the three configurations side by side: the spec check of signoff/tripler.toml 1271 s and its faults 153 s, signoff/tripler_blocks.toml 125 s and signoff/tripler_core.toml under half a minute, as signoff reported them. Its figures are those above. Longer runs are make targets outside CI: make crossings, make model-corners, make band-power and make devices.
 
 ## Layout
 
@@ -115,18 +134,20 @@ layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic devi
 
 ## Control logic
 
+tripler_ctrl (rtl/tripler_ctrl.sv) samples en_req and trim_req on the 50 MHz clock. Its trim register takes the sampled code only while en is low, en rises one cycle after the register holds the request and falls one cycle after en_req is sampled low, and ready rises 16 cycles after en and falls on the edge that lowers en. Reset is asynchronous and active low and leaves en and ready low and trim at code 1. The logic bench (bench/logic.py) runs bench/tb_tripler_ctrl.sv, which drives the controller around the model through reset, enables at every code, requests changed while enabled, dropped enables and resets mid-run, with 389 checks, and bench/tb_tripler_ctrl_reset.sv, which holds reset with unknown and changing inputs and with the clock running and stopped and counts unknown outputs. The cosim bench puts tripler_ctrl in the whole-circuit run at each corner through d_cosim, clocked at 1 GHz so that its sequence takes 1 to 2 ns of the run (see the note on the logic in the whole-circuit run); the lock bench keeps its ideal en and trim sources.
+
 tripler_ctrl goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2) by flow/run.sh, from rtl/tripler_ctrl.sv (Yosys with read_slang) to a routed, filled and streamed design in build/flow. flow/config.mk holds the design configuration and flow/tripler_ctrl.sdc the constraints. The flow repairs timing at its slow and fast corners together. Its `make lvs` target fails as installed and is not run. flow/slack.tcl then times the final design in two OpenROAD sessions, one with the slow Liberty (1.08 V, 125 C) and one with the fast (1.32 V, -40 C), each with the flow's SPEF and the SDC as committed. The SPEF is the flow's own OpenRCX extraction with the platform's nominal rules, at both corners. `make flow` runs the bench through signoff.
 
 The SDC clocks clk at 50 MHz (20 ns) with 0.2 ns of setup and 0.05 ns of hold uncertainty, and derates every cell and net by 5%, early and late. The ports are driven from and read by the chip's own 50 MHz registers, so every input (rst_n included) and every output has 6 ns at most and 0 ns at least, counted from the mean clock arrival at the block's registers once the tree is built. Inputs are driven by sg13g2_buf_4, and each output carries 10 fF. Setup slack includes the recovery checks of rst_n, and hold slack its removal checks.
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack | 12.835 ns | 13.398 ns |
-| worst hold slack | 0.316 ns | 0.099 ns |
+| worst setup slack | 12.822 ns | 13.393 ns |
+| worst hold slack | 0.320 ns | 0.100 ns |
 
 Detailed routing leaves no violation, and no net breaks the antenna rule.
 
-The final netlist has 12 registers among 56 cells, on a die of 94.7 um by 94.7 um. The stock power grid needs a core about 60 um wide for its TopMetal1 straps, so the core is sized at 25% utilisation. `signoff sim signoff/tripler.toml flow --corner typical` took 2.1 minutes of wall time and 2.9 minutes of CPU time on two cores, most of it in detailed routing.
+The final netlist has 12 registers among 55 cells, on a die of 94.1 um by 94.1 um. The stock power grid needs a core about 60 um wide for its TopMetal1 straps, so the core is sized at 25% utilisation. A `signoff sim` of the flow bench alone took about 2 minutes of wall time on two cores, most of it in detailed routing.
 
 ## Benches
 
