@@ -81,14 +81,14 @@ The codes span about 7 GHz at one corner, and the free-running frequency at one 
 
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem, signoff and the IHP SG13G2 kit under $PDK_ROOT come with it):
+Two commands do all the set-up on a fresh machine of this kind (ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with its flow scripts, signoff and the IHP SG13G2 kit under $PDK_ROOT come with it):
 
 ```
 make sim-lock          # the whole IP at the typical corner: code choice and the three inputs
 bash .ci/run           # installs the packages, builds the netlists and the layout, runs pytest and signoff
 ```
 
-`make layout` draws the core in Magic and writes build/layout/tripler_core.mag and .gds, with the LVS schematic build/tripler_core_lvs.spice. `make extracted` writes build/layout/tripler_core_sim.spice, signoff's extraction of the core (`signoff extract`, which refuses a layout that does not match) with the parallel fingers of each device joined by layout/merge_fingers.py. `make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), on signoff/tripler.toml or, for a block bench, signoff/tripler_blocks.toml, prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. The lock bench runs two ngspice processes at once within a corner, and TRIPLER_JOBS sets another count. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package. `make crossings` runs each block bench and the lock bench once at the crossings of the ranges, outside CI. `make flow` takes tripler_ctrl through the stock OpenROAD flow and prints its route violations and worst slacks. `make model` runs the model bench at typical (the fit and the transistors' edge search), `make logic` the logic bench, and `make band-power` the model bench at four input powers with its plot. `make check` runs pytest and the three sign-off configurations. `make devices` runs the device bench (bench/devices.sp) at typical, fast, slow and slow_cold and prints the transit frequency and fmax of one tank-pair npn13G2 and of the fastest sg13_lv_nmos width at the same current and voltage. The bench has no row, so signoff/tripler_blocks.toml lists it but `signoff run` does not run it. `make plots` runs every script in doc/plots. It makes the layout and the freerun run at typical itself, and a script whose run is missing (`make sim-lock`, or a whole `signoff run signoff/tripler.toml` for the free-running frequencies) stops the target with the command that makes it.
+`make layout` draws the core in Magic and writes build/layout/tripler_core.mag and .gds, with the LVS schematic build/tripler_core_lvs.spice. `make extracted` writes build/layout/tripler_core_sim.spice, signoff's extraction of the core (`signoff extract`, which refuses a layout that does not match) with the parallel fingers of each device joined by layout/merge_fingers.py. `make sim-NAME` runs any bench at one corner (`CORNER=slow make sim-freerun`), on signoff/tripler.toml or, for a block bench, signoff/tripler_blocks.toml, prints all its figures and exits non-zero while a row that it judges is missed; `make sim-lock` also runs the hbt_vce condition at 125 C. The lock bench runs two ngspice processes at once within a corner, and TRIPLER_JOBS sets another count. `make netlists` writes the leaf netlists from the xschem schematics into build/xschem. `make test` runs the pytest cases of the measurement package. `make crossings` runs each block bench and the lock bench once at the crossings of the ranges, outside CI. `make flow` takes tripler_ctrl through the stock OpenROAD flow and prints its route violations and worst slacks. `make model` runs the model bench at typical (the fit and the transistors' edge search), `make model-corners` the fit at every corner, `make logic` the logic bench, and `make band-power` the model bench at four input powers with its plot. `make check` runs pytest and the three sign-off configurations. `make devices` runs the device bench (bench/devices.sp) at typical, fast, slow and slow_cold and prints the transit frequency and fmax of one tank-pair npn13G2 and of the fastest sg13_lv_nmos width at the same current and voltage. The bench has no row, so signoff/tripler_blocks.toml lists it but `signoff run` does not run it. `make plots` runs every script in doc/plots. It makes the layout and the freerun run at typical itself, and a script whose run is missing (`make sim-lock`, or a whole `signoff run signoff/tripler.toml` for the free-running frequencies) stops the target with the command that makes it.
 
 ## Sign-off
 
