@@ -175,12 +175,12 @@ lock, freerun, cosim, mismatch, fit, model, logic and flow are benches of signof
 
 ## Measurement package
 
-tripler/ runs the whole-IP decks of the lock and mismatch benches (tripler.ngspice), reads ngspice raw files and computes the harmonic levels and HRR of each output leg, the phase drift against three times the input, lock and start-up times, and lock-range edges. Every printed figure carries its source (model, schematic or extracted). It reads raw files with spicelib, a maintained reader of SPICE raw files, and uses numpy; tests/ holds its pytest cases.
+tripler/ runs the whole-IP decks of the lock, model, cosim and mismatch benches (tripler.ngspice), reads ngspice raw files and computes the harmonic levels and HRR of each output leg, the phase drift against three times the input, lock and start-up times, and lock-range edges. tripler.model fits the model's parameters (the tank's peak and loaded Q, the injection ratio) and runs the bracketed edge search, tripler.icarus compiles and runs the logic benches, and tripler.twoport takes fT and fmax from two-port admittances. Every printed figure carries its source (model, schematic or extracted). It reads raw files with spicelib, a maintained reader of SPICE raw files, and uses numpy; tests/ holds its pytest cases.
 
 ## Documents
 
 - doc/design_review.rst: the findings of the design review and the run that covers each.
 - doc/corner_plan.rst: the corner plan, worked through Adler's relation.
 - doc/corner_crossings.rst: each block's bench at the crossings of the ranges (make crossings), misses included.
-- doc/datasheet.rst: the device choices and the figures of this version.
-- doc/notes/: one note for each design failure, with its cause and fix.
+- doc/datasheet.rst: the reference manual: ports, operating conditions, trim procedure, results at every corner, the model, the control logic, the device choice and the phase noise estimate.
+- doc/notes/: one note for each design failure, with its cause and fix, among them the model band at slow and the logic in the whole-circuit run.
