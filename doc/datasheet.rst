@@ -326,6 +326,11 @@ lock runs at a time.
      - 0.281
      - 0.467
      - 0.306
+   * - pull of the free-running frequency (MHz per dB of input)
+     - -117.4
+     - -123.3
+     - -105.1
+     - -129.7
    * - code taken
      - 1
      - 0
