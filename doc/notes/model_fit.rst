@@ -37,3 +37,17 @@ Attempts
 The model bench keeps the plan's definitions, which meet the specification's
 comparison at typical. At slow the model is conservative: its band lies inside
 the transistors'.
+
+Input power
+-----------
+The model bench at -6, -3, 0 and +3 dBm at typical (make band-power) puts the
+model's edges at 20.186 to 20.452, 19.877 to 20.526, 19.238 to 20.931 and
+16.410 to 23.523 GHz, and the transistors' at 20.580 to 20.752, 20.204 to
+20.804 and 19.223 to 21.012 GHz, with no edge found at +3 dBm. The width follows
+the transistors', but the centre rises by about 0.09 GHz of input per dB below
+0 dBm in the transistors and by 0.04 GHz per dB in the model. The model's pull
+is the tank's shift between the gate biases that draw the driven DC current at
+0 and -3 dBm, so the shift under drive is more than the DC current explains, as
+the class-C generator's capacitance also moves over each cycle. At +3 dBm the K
+slope fitted between 0 and -3 dBm extrapolates to 0.83. The model is fitted at
+the rated power and is to be used near it.
