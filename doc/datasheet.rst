@@ -388,8 +388,8 @@ runs the model bench at -6, -3, 0 and +3 dBm at typical, code 1:
      -
 
 The band's width follows the transistors' with input power (K grows 2.7 dB per
-dB), but its centre moves too little. The transistors' band rises by about
-0.09 GHz of input per dB below 0 dBm, while the model's pull from the tank's
+dB), but its centre moves too little. The transistors' band rises by 0.09
+to 0.13 GHz of input per dB below 0 dBm, while the model's pull from the tank's
 shift at the driven gate bias gives 0.04 GHz per dB, so the drive moves the tank
 by more than its DC current alone. At +3 dBm the fitted slope gives K of 0.83,
 far outside the two powers that it was fitted at, and the transistor search

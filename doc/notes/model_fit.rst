@@ -44,7 +44,7 @@ The model bench at -6, -3, 0 and +3 dBm at typical (make band-power) puts the
 model's edges at 20.186 to 20.452, 19.877 to 20.526, 19.238 to 20.931 and
 16.410 to 23.523 GHz, and the transistors' at 20.580 to 20.752, 20.204 to
 20.804 and 19.223 to 21.012 GHz, with no edge found at +3 dBm. The width follows
-the transistors', but the centre rises by about 0.09 GHz of input per dB below
+the transistors', but the centre rises by 0.09 to 0.13 GHz of input per dB below
 0 dBm in the transistors and by 0.04 GHz per dB in the model. The model's pull
 is the tank's shift between the gate biases that draw the driven DC current at
 0 and -3 dBm, so the shift under drive is more than the DC current explains, as
