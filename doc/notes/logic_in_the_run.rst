@@ -69,8 +69,8 @@ fast       3     0.48         40.615     104.5    1.136       755
 =========  ====  ===========  =========  =======  ==========  =======
 
 =========  ====  ===========  =========  =======  ==========
-corner     code  drift (deg)  en at the  en rise  lock after
-           1 GHz clock        pin (ns)   (ps)     en (ns)
+1 GHz      code  drift (deg)  en at the  en rise  lock after
+clock                         pin (ns)   (ps)     en (ns)
 =========  ====  ===========  =========  =======  ==========
 typical    1     0.57         1.642      159.3    1.844
 slow       0     0.53         2.685      230.0    2.472
