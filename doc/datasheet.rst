@@ -469,7 +469,7 @@ voltage (device bench, schematic, make devices):
      - 78 / 124
      - 5.8
 
-fT is taken where |h21| falls to 1 and fmax where the unilateral gain falls to 1.
+fT is taken where the magnitude of h21 falls to 1 and fmax where the unilateral gain falls to 1.
 The NMOS width is the fastest of 2 to 24 um at that current (2 um, or 6 um at
 slow), with the kit's RF model. An NMOS pair would reach 60 GHz only with much
 more current and capacitance, while the smallest npn13G2 (Nx 1) gives its gain
