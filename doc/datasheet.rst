@@ -302,6 +302,11 @@ given as 0 does not start. K of 1 or more stops the simulation with an error.
    * - T_START
      - enable to steady oscillation
      - the free-running run at the chosen code
+   * - SWING_PPD, IBIAS_MIN
+     - differential output swing, and the least reference current that biases
+       the core
+     - set by hand to 0.73 Vpp (the lock bench's swing at typical) and 50 uA;
+       the fit leaves them at these values
 
 The fit bench makes these runs on the same netlist as the lock bench (extracted
 core) and prints the parameters and the model's lock edges at the code that the
@@ -326,7 +331,7 @@ lock runs at a time.
      - 0.281
      - 0.467
      - 0.306
-   * - pull of the free-running frequency (MHz per dB of input)
+   * - pull of the free-running frequency (MHz of output per dB of input)
      - -117.4
      - -123.3
      - -105.1
