@@ -93,7 +93,7 @@ logic: deps
 flow:
 	signoff sim $(CONFIG) flow
 
-# the model's fit at one corner, and at typical its edges against the transistors' edge search
+# the model bench at typical: the fit, then the transistors' edge search about the model's edges
 model: deps netlists extracted
 	signoff sim $(CONFIG) model --corner typical
 
