@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tripler.model import edge_error_pct, injection_ratio, lock_half_range, resonance, search_edges
+from tripler.model import edge_error_pct, injection_ratio, resonance, search_edges
 
 
 def parallel_tank(frequency, f0=60e9, q=4.0, r=300.0):
@@ -48,12 +48,6 @@ def test_injection_ratio():
     assert injection_ratio(241e-6, 1149e-6) == pytest.approx(0.3295, rel=1e-3)
     with pytest.raises(ValueError):
         injection_ratio(241e-6, 0)
-
-
-def test_lock_half_range_of_adler():
-    assert lock_half_range(60e9, 4.0, 0.6) == pytest.approx(60e9 / 8 * 0.75)
-    with pytest.raises(ValueError, match="K"):
-        lock_half_range(60e9, 4.0, 1.0)
 
 
 def test_edge_error_in_either_order():

@@ -39,12 +39,6 @@ def injection_ratio(injected, tail):
     return injected / (2 / math.pi * tail)
 
 
-def lock_half_range(f0, q, k):
-    if not 0 <= k < 1:
-        raise ValueError(f"injection ratio K = {k:.4g}, Adler's relation needs 0 <= K < 1")
-    return f0 / (2 * q) * k / math.sqrt(1 - k * k)
-
-
 def edge_error_pct(model, transistor):
     model_low, model_high = sorted(float(edge) for edge in model)
     low, high = sorted(float(edge) for edge in transistor)
