@@ -130,7 +130,7 @@ Findings
      - blocks CI on 2 cores
      - code from short free-running runs, then three long runs; faults aim at the
        freerun bench
-     - CI on 8 cores: 24.2 minutes of wall time, 158 CPU minutes (see the end of
+     - CI on 8 cores: 23.5 minutes of wall time, 154 CPU minutes (see the end of
        this document); the model bench's edge search is bracketed about the
        model's edges and took 16 lock runs
    * - R14
@@ -218,10 +218,10 @@ Findings
 CI time
 -------
 
-The whole of .ci/run on a clean clone of this version, on 8 cores, took 24.2
-minutes of wall time and 158 CPU minutes of user time (from the shell's time),
-with the three configurations run side by side. signoff reported 1271 s for the
-spec check of signoff/tripler.toml, 153 s for its three planted faults, 125 s
+The whole of .ci/run on a clean clone of this version, on 8 cores, took 23.5
+minutes of wall time and 154 CPU minutes of user time (from the shell's time),
+with the three configurations run side by side. signoff reported 1206 s for the
+spec check of signoff/tripler.toml, 173 s for its three planted faults, 116 s
 for signoff/tripler_blocks.toml and under half a minute for
 signoff/tripler_core.toml. The model bench, whose fit and edge search run in
 sequence, ends last. The cosim bench clocks tripler_ctrl at 1 GHz: with the

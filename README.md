@@ -111,7 +111,7 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 | trim_gated_by_request | signoff/tripler.toml | tripler_ctrl's trim register gated by the sampled request instead of by en | logic_bench |
 | hbt_base_own_side | signoff/tripler_core.toml | each HBT's base drawn to its own collector's tank node | LVS |
 
-The clean-clone run of `.ci/run` on this version took 24.2 minutes of wall time and 158 CPU minutes on 8 cores, with the three configurations side by side: the spec check of signoff/tripler.toml 1271 s and its faults 153 s, signoff/tripler_blocks.toml 125 s and signoff/tripler_core.toml under half a minute, as signoff reported them. Its figures are those above. Longer runs are make targets outside CI: make crossings, make model-corners, make band-power and make devices.
+The clean-clone run of `.ci/run` on this version (commit fa2f634) took 23.5 minutes of wall time and 154 CPU minutes of user time on 8 cores, with the three configurations side by side: the spec check of signoff/tripler.toml 1206 s and its faults 173 s, signoff/tripler_blocks.toml 116 s and signoff/tripler_core.toml under half a minute, as signoff reported them. An earlier clean-clone run (commit fb3bd53) gave the same figures in 24.2 minutes. The later commits change only documents. Its figures are those above. Longer runs are make targets outside CI: make crossings, make model-corners, make band-power and make devices.
 
 ## Layout
 
