@@ -14,6 +14,7 @@ from tripler import read  # noqa: E402
 from tripler.figures import band_figures, holds_lock, line  # noqa: E402
 from tripler.lock import crossings, lock_time, phase_drift, start_time, worst_drift  # noqa: E402
 from tripler.ngspice import core_source, run_deck, whole_ip  # noqa: E402
+from tripler.settling import end_rate, envelope_change, settle_time  # noqa: E402
 from tripler.spectrum import harmonics, hrr, worse_leg  # noqa: E402
 
 T_EN = 0.20015e-9
@@ -22,6 +23,8 @@ T_EN = 0.20015e-9
 FREE_STOP = 6.20015e-9
 LOCK_STOP = 7.20015e-9
 INPUTS = {"19g5": 19.5e9, "20g0": 20.0e9, "20g5": 20.5e9}
+# a quarter of a gigahertz beyond the band, so that the chosen code holds the band with margin
+EDGES = {"19g25": 19.25e9, "20g75": 20.75e9}
 # under drive the locked band sits 2 to 2.5 GHz below the free-running frequency
 # (the generator's current moves the tank), so codes are ranked against this rather than 60 GHz
 FREE_TARGET = 62.5e9
@@ -40,7 +43,7 @@ def inner(path):
 # shared machine, so two unless TRIPLER_JOBS sets more
 JOBS = int(os.environ.get("TRIPLER_JOBS", "2"))
 TAIL = f"v(xdut.xcore.{inner('xosc.tail')})"
-WATCH = ["v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "i(vdd)", TAIL, "v(xdut.xbuf.tail)"]
+WATCH = ["v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.tpb)", "v(xdut.tnb)", "i(vdd)", TAIL, "v(xdut.xbuf.tail)"]
 SETTLING = ["v(xdut.xcore.vb_hg)", "v(xdut.xp)", "v(xdut.xn)", f"v(xdut.xcore.{inner('xcascode.gp')})", f"v(xdut.xcore.{inner('xcascode.gn')})"]
 
 
@@ -98,18 +101,24 @@ def lock_figures(tag, fin, code, raw):
         figures["locked_at"] = float("nan")
     last = time > time[-1] - 1e-9
     figures["vout_ppd"] = float(out[last].max() - out[last].min())
+    try:
+        figures["envelope"] = abs(envelope_change(time, out))
+    except ValueError as error:
+        print(f"{tag} at code {code}: {error}")
+        figures["envelope"] = float("nan")
     legs = [harmonics(time, leg, fin) for leg in (outp, outn)]
     figures["hrr1"] = worse_leg(*(hrr(levels, 1) for levels in legs))
     figures["hrr2"] = worse_leg(*(hrr(levels, 2) for levels in legs))
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures["power"] = -vdd * float(np.mean(raw.trace("i(vdd)")[last]))
     tank_p, tank_n = raw.trace("v(xdut.tp)"), raw.trace("v(xdut.tn)")
+    base_p, base_n = raw.trace("v(xdut.tpb)"), raw.trace("v(xdut.tnb)")
     tail_osc, tail_buf = raw.trace(TAIL), raw.trace("v(xdut.xbuf.tail)")
     after = time > T_EN
     figures["vce"] = max(float(np.max(node[after] - tail[after])) for node, tail in
                          ((tank_p, tail_osc), (tank_n, tail_osc), (outp, tail_buf), (outn, tail_buf)))
     figures["vbc"] = max(float(np.max(base[after] - collector[after])) for base, collector in
-                         ((tank_n, tank_p), (tank_p, tank_n), (tank_p, outp), (tank_n, outn)))
+                         ((tank_n, tank_p), (tank_p, tank_n), (base_p, outp), (base_n, outn)))
     return figures
 
 
@@ -126,17 +135,6 @@ def side_by_side(decks):
         return list(pool.map(lambda deck: simulate(*deck), decks))
 
 
-def settle_ns(raw, name, period=50e-12, share=0.02):
-    # mean over each input period, so the node's own 20 GHz ripple is not taken for settling
-    grid = np.arange(raw.time[0], raw.time[-1], period / 16)
-    trace = np.interp(grid, raw.time, raw.trace(name))
-    blocks = trace[:len(trace) // 16 * 16].reshape(-1, 16).mean(axis=1)
-    ends = grid[15::16][:len(blocks)]
-    final = blocks[-1]
-    outside = np.flatnonzero(np.abs(blocks - final) > share * abs(final))
-    return (ends[outside[-1]] - T_EN) * 1e9 if len(outside) else 0.0
-
-
 def ranked_codes(free):
     ranked = sorted((code for code in free if np.isfinite(free[code][0])), key=lambda code: abs(free[code][0] - FREE_TARGET))
     if not ranked:
@@ -146,8 +144,9 @@ def ranked_codes(free):
 
 
 def band(code):
-    raws = side_by_side([lock_deck(tag, fin, code) for tag, fin in INPUTS.items()])
-    return {tag: lock_figures(tag, fin, code, raw) for (tag, fin), raw in zip(INPUTS.items(), raws)}
+    inputs = {**INPUTS, **EDGES}
+    raws = side_by_side([lock_deck(tag, fin, code) for tag, fin in inputs.items()])
+    return {tag: lock_figures(tag, fin, code, raw) for (tag, fin), raw in zip(inputs.items(), raws)}
 
 
 def main():
@@ -158,31 +157,48 @@ def main():
     for code, (frequency, start) in free.items():
         emit(f"f0_code{code}_ghz", frequency / 1e9, 3)
         emit(f"start_code{code}_ns", start * 1e9, 3)
+    print(line("codes_started", sum(np.isfinite(start) for _, start in free.values()), SOURCE, 0))
 
     # the three inputs at the code nearest the target, then the next-nearest once if the band fails
     ranked = ranked_codes(free)
     for code in ranked[:2]:
         runs = band(code)
-        if all(holds_lock(run["drift"]) for run in runs.values()):
+        if all(holds_lock(runs[tag]["drift"]) for tag in INPUTS):
             break
     print(f"trim_code = {code} {SOURCE}")
 
     # drift, spurs and swing, each only where the runs bear it out
-    plain = {tag: {"drift": run["drift"], "lock_ns": (run["locked_at"] - T_EN) * 1e9, "swing_mv": run["vout_ppd"] * 1e3,
-                   "hrr1": run["hrr1"], "hrr2": run["hrr2"]} for tag, run in runs.items()}
+    plain = {tag: {"drift": runs[tag]["drift"], "lock_ns": (runs[tag]["locked_at"] - T_EN) * 1e9, "swing_mv": runs[tag]["vout_ppd"] * 1e3,
+                   "hrr1": runs[tag]["hrr1"], "hrr2": runs[tag]["hrr2"]} for tag in INPUTS}
     figures, withheld = band_figures(plain, free[code][1] * 1e9, code)
     for name, reason in withheld.items():
         print(f"no figure {name}: {reason}")
     for name, value in figures.items():
         print(line(name, value, SOURCE, 1 if name.endswith("_mv") else 3 if name.endswith("_ns") else 2))
 
+    # the inputs beyond the band, each only from an oscillator that starts on its own
+    for tag in EDGES:
+        if not np.isfinite(free[code][1]):
+            print(f"no figure drift_{tag}_deg: the free-running run at code {code} did not start")
+        else:
+            emit(f"drift_{tag}_deg", runs[tag]["drift"])
+
     centre = runs["20g0"]
     emit("power_mw", centre["power"] * 1e3, 3)
-    emit("vce_max_v", max(run["vce"] for run in runs.values()), 3)
-    emit("vbc_max_v", max(run["vbc"] for run in runs.values()), 3)
+    emit("vce_max_v", max(runs[tag]["vce"] for tag in INPUTS), 3)
+    emit("vbc_max_v", max(runs[tag]["vbc"] for tag in INPUTS), 3)
+    # the judged window: the output envelope and the generator bias must have come to rest
+    emit("envelope_rate_pct_ns", 100 * float(np.max([runs[tag]["envelope"] for tag in INPUTS])), 3)
+    raw = centre["raw"]
+    emit("vb_hg_rate_mv_ns", abs(end_rate(raw.time, raw.trace(SETTLING[0]), 1 / INPUTS["20g0"], 2e-9)) * 1e3 * 1e-9, 3)
+
+    # settling after enable, against a final value that has itself come to rest
     for name in SETTLING:
         label = re.sub(r"\W+", "_", name.split(".")[-1]).strip("_")
-        emit(f"settle_{label}_ns", settle_ns(centre["raw"], name), 3)
+        try:
+            emit(f"settle_{label}_ns", settle_time(raw.time, raw.trace(name), T_EN, 1 / INPUTS["20g0"]) * 1e9, 3)
+        except ValueError as error:
+            print(f"no figure settle_{label}_ns: {error}")
 
 
 if __name__ == "__main__":
