@@ -7,8 +7,18 @@
 vdd vdd 0 {vdd}
 
 * 50 ohm differential source, 0 dBm available: 0.316 V open-circuit a leg
+.param t_cut=0 t_fall=30p
+.if (t_cut > 0)
+* input cut for the proof of a free oscillator: a raised-cosine envelope takes each leg's
+* source to zero between t_cut and t_cut + t_fall, behind its 25 ohm
+vsp spsine 0 dc 0 sin(0 {ain} {fin})
+vsn snsine 0 dc 0 sin(0 {-ain} {fin})
+bcutp sp 0 v = v(spsine) * (time < {t_cut} ? 1 : time > {t_cut + t_fall} ? 0 : 0.5 * (1 + cos(pi * (time - {t_cut}) / {t_fall})))
+bcutn sn 0 v = v(snsine) * (time < {t_cut} ? 1 : time > {t_cut + t_fall} ? 0 : 0.5 * (1 + cos(pi * (time - {t_cut}) / {t_fall})))
+.else
 vsp sp 0 dc 0 sin(0 {ain} {fin})
 vsn sn 0 dc 0 sin(0 {-ain} {fin})
+.endif
 * thermal noise of each 25 ohm leg to about 50 GHz, 0.2 mV rms, drawn from the run's seed;
 * it starts the oscillator in free-running runs, as the circuit's own noise would;
 * the steps are offset from the enable edge, because coincident breakpoints stalled the kit's MOS models
