@@ -32,15 +32,14 @@ def test_sustained_sine_passes(time):
 def test_ring_down_fails(time):
     proof = runs_on_its_own(time, tank(time, decay=0.05e-9), CUT, BAND)
     assert not proof
-    assert "rang down" in proof.reason
+    assert "of its driven amplitude" in proof.reason
 
 
 def test_slow_decay_fails_on_its_trend(time):
-    # a tenth of a window's worth of decay a tenth of a nanosecond: still half its
-    # amplitude in the window, but falling
-    proof = runs_on_its_own(time, tank(time, decay=1.2e-9), CUT, BAND, share=0.5, hold=0.9)
+    # keeps more than half its amplitude in the window, but falls about 15% across it
+    proof = runs_on_its_own(time, tank(time, decay=1.2e-9), CUT, BAND)
     assert not proof
-    assert "ringing down" in proof.reason
+    assert "across the window" in proof.reason
 
 
 def test_wrong_frequency_fails(time):

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .figures import line
 from .lock import _arrays, crossings, envelope
 
 # input edge, window after it, and the checks on the tank in that window
@@ -10,7 +11,12 @@ FALL = 30e-12
 WINDOW = (0.3e-9, 0.5e-9)
 DRIVEN = 0.2e-9
 SHARE = 0.5
-HOLD = 0.8
+# the lock bench ranks its codes against 62.5 GHz, and one trim step (about 2.9 GHz) either
+# side of that holds the free-running frequency of every code it takes
+BAND = (59.5e9, 65.5e9)
+# a tank that does not start on its own can still decay slowly once the input has gone
+# (0.6 ns time constant at slow, code 1), so a fall of more than 5% across the window fails
+HOLD = 0.95
 
 
 @dataclass(frozen=True)
@@ -33,7 +39,7 @@ def _pair(name, pair):
     return values
 
 
-def runs_on_its_own(time, tank, cut, band, fall=FALL, window=WINDOW, driven=DRIVEN, share=SHARE, hold=HOLD):
+def runs_on_its_own(time, tank, cut, band=BAND, fall=FALL, window=WINDOW, driven=DRIVEN, share=SHARE, hold=HOLD):
     # cut is where the input starts to fall; the tank is judged over `window` after the
     # edge ends, against its mean amplitude over the `driven` span before the cut
     time, tank = _arrays(time, tank)
@@ -67,21 +73,28 @@ def runs_on_its_own(time, tank, cut, band, fall=FALL, window=WINDOW, driven=DRIV
     edges = edges[(edges >= start) & (edges <= stop)]
     if after.sum() < 2 or len(edges) < 3:
         return Proof(False, f"the tank has fewer than three rising crossings from {first * 1e9:.2f} to {last * 1e9:.2f} ns after the "
-                     "input has gone, so it rang down", level, math.nan, math.nan, math.nan)
+                     "input has gone", level, math.nan, math.nan, math.nan)
     amplitude = float(amplitudes[after].mean())
     frequency = float((len(edges) - 1) / (edges[-1] - edges[0]))
     slope = np.polyfit(centres[after] - start, np.log(np.maximum(amplitudes[after], 1e-30)), 1)[0]
     trend = float(np.exp(slope * (stop - start)))
 
     span = f"from {first * 1e9:.2f} to {last * 1e9:.2f} ns after the input has gone"
+    faults = []
     if amplitude < share * level:
-        reason = f"the tank's amplitude {span} is {amplitude / level:.3g} of its driven amplitude, below {share:g}, so it rang down"
-    elif trend < hold:
-        reason = f"the tank's amplitude falls to {trend:.3g} of itself over the window {span}, below {hold:g}, so it is ringing down"
-    elif not low <= frequency <= high:
-        reason = f"the tank runs at {frequency / 1e9:.2f} GHz {span}, outside {low / 1e9:.4g} to {high / 1e9:.4g} GHz"
-    else:
-        reason = (f"the tank keeps {amplitude / level:.3g} of its driven amplitude {span}, trend {trend:.3g} over the window, "
-                  f"at {frequency / 1e9:.2f} GHz")
-        return Proof(True, reason, level, amplitude, frequency, trend)
-    return Proof(False, reason, level, amplitude, frequency, trend)
+        faults.append(f"keeps {amplitude / level:.3g} of its driven amplitude (at least {share:g} needed)")
+    if trend < hold:
+        faults.append(f"falls to {trend:.3g} of its amplitude across the window (at least {hold:g} needed)")
+    if not low <= frequency <= high:
+        faults.append(f"runs at {frequency / 1e9:.2f} GHz (outside {low / 1e9:.4g} to {high / 1e9:.4g} GHz)")
+    if faults:
+        listed = faults[0] if len(faults) == 1 else ", ".join(faults[:-1]) + " and " + faults[-1]
+        return Proof(False, f"{span}, the tank {listed}", level, amplitude, frequency, trend)
+    reason = (f"{span}, the tank keeps {amplitude / level:.3g} of its driven amplitude, changes by a factor {trend:.3g} "
+              f"across the window and runs at {frequency / 1e9:.2f} GHz")
+    return Proof(True, reason, level, amplitude, frequency, trend)
+
+
+def figure_lines(proof, source):
+    values = (("free_share", proof.amplitude / proof.driven, 3), ("free_trend", proof.trend, 3), ("free_f_ghz", proof.frequency / 1e9, 2))
+    return [line(name, value, source, digits) for name, value, digits in values if math.isfinite(value)]
