@@ -164,7 +164,10 @@ The whole IP runs on the extracted core at the four corners (lock bench: the
 trim code from four free-running runs, then 19.5, 20.0 and 20.5 GHz at 0 dBm).
 HRR2 under mismatch is on the schematic, as the specification asks. Locked means
 that the output's phase against three times the input moves less than 10 degrees
-in each of the last two 1 ns windows of a 7.2 ns run.
+in each of the last two 1 ns windows of a 7.2 ns run. The mismatch and cosim
+benches then cut the input and give a drift, HRR or lock time only from a run
+whose tank keeps oscillating on its own after the cut (see the note on the
+forced tank).
 
 .. list-table:: whole IP
    :header-rows: 1

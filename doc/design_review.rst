@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, a second review of the plan added cases S1 to S3, and
 the corner plan (see the corner plan) was reviewed the same way, which added C1 to C5.
+V1 came from checking the mismatch and cosim benches against the lock bench's
+guard on a dead oscillator (R4).
 Each finding below gives the failing case, its severity, the fix taken into the
 plan or the design, and the test or run that covers it. Results are from the
 clean-clone run of .ci/run on this version, the whole IP on the extracted core
@@ -214,6 +216,22 @@ Findings
      - cosmetic
      - budget corrected in the corner plan; still under 16 mW
      - power row of the lock bench at typical
+
+   * - V1
+     - a dead oscillator driven by the injected harmonic passes the mismatch and
+       cosim benches, which run no free-running case: at slow, code 1 reads
+       1.07 deg, 357 mVpp and HRR1 48.8 dBc
+     - blocks the specification
+     - each run cuts its input where it used to stop and runs 0.55 ns on; drift,
+       HRR and lock time come only from a run whose tank then keeps oscillating
+       on its own (tripler.cut.runs_on_its_own, see the note on the forced tank)
+     - scratch copy of the cosim deck at slow, code 1, extracted: share 0.251,
+       change 0.732, 58.96 GHz, so no drift_20g0_deg and no lock_ns (caught);
+       cosim bench at typical and slow and the mismatch bench with 2 samples at
+       typical (signoff sim) pass the proof with shares of 0.632 to 1.000;
+       pytest: a sustained sine passes, a 0.05 ns ring-down and a 1.2 ns decay
+       fail, short, empty or garbled waveforms raise, and the verdict does not
+       depend on the tank's sign or the order of the window and band
 
 CI time
 -------

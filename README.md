@@ -157,8 +157,8 @@ lock, freerun, cosim, mismatch, fit, model, logic and flow are benches of signof
 |---|---|---|
 | lock | command, bench/lock.py | four free-running runs (input off, seeded source noise, enable at 0.2 ns, 6 ns past enable), then the three inputs at the chosen code to 7.2 ns, two ngspice runs at a time; tags its figures extracted when the core in its netlist is flat |
 | freerun | deck | the whole IP free-running at the nominal code, on the extracted core; the target of the planted fault core_enable_to_vss |
-| cosim | command, bench/cosim.py | the whole IP from reset with tripler_ctrl in Icarus (ngspice's d_cosim) driving en and trim through two kit inverters a pin, 20.0 GHz at the lock bench's code for the corner, one run a corner to 7 ns after en; drift, trim code on the pins before en, en's rise time and the lock time after en |
-| mismatch | command, bench/mismatch.py and bench/mismatch.sp | 20.0 GHz at the lock bench's trim code at typical on the schematic core, one mismatch sample a run; no HRR from an unlocked sample |
+| cosim | command, bench/cosim.py | the whole IP from reset with tripler_ctrl in Icarus (ngspice's d_cosim) driving en and trim through two kit inverters a pin, 20.0 GHz at the lock bench's code for the corner, one run a corner to 7 ns after en; drift, trim code on the pins before en, en's rise time and the lock time after en. The input is then cut and the run goes on 0.55 ns, and drift and lock time are given only if the tank keeps oscillating on its own (tripler.cut, see the note on the forced tank) |
+| mismatch | command, bench/mismatch.py and bench/mismatch.sp | 20.0 GHz at the lock bench's trim code at typical on the schematic core, one mismatch sample a run; no HRR from an unlocked sample. The input is cut at 7.2 ns, and a sample whose tank does not keep oscillating on its own for the next 0.55 ns gives no drift or HRR |
 | flow | command, bench/flow.py | tripler_ctrl through the kit's stock OpenROAD flow (flow/run.sh), once: violations left after detailed routing and the worst setup and hold slack at slow and fast |
 | fit | command, bench/model.py --fit-only | the model's block runs at each corner on the extracted core: the four free-running runs, the tail current, the injected current at 0 and -3 dBm, the generator's gate bias that draws the driven DC current, and the tank's impedance at each code; then the model in Icarus gives its lock edges at the code that the lock bench takes |
 | model | command, bench/model.py | the fit at typical, then the transistors' edge search about the model's edges (both ends of each bracket first, widened while they agree, split in thirds to 10 MHz, four lock runs at a time) |
@@ -175,7 +175,7 @@ lock, freerun, cosim, mismatch, fit, model, logic and flow are benches of signof
 
 ## Measurement package
 
-tripler/ runs the whole-IP decks of the lock, model, cosim and mismatch benches (tripler.ngspice), reads ngspice raw files and computes the harmonic levels and HRR of each output leg, the phase drift against three times the input, lock and start-up times, and lock-range edges. tripler.model fits the model's parameters (the tank's peak and loaded Q, the injection ratio) and runs the bracketed edge search, tripler.icarus compiles and runs the logic benches, and tripler.twoport takes fT and fmax from two-port admittances. Every printed figure carries its source (model, schematic or extracted). It reads raw files with spicelib, a maintained reader of SPICE raw files, and uses numpy; tests/ holds its pytest cases.
+tripler/ runs the whole-IP decks of the lock, model, cosim and mismatch benches (tripler.ngspice), reads ngspice raw files and computes the harmonic levels and HRR of each output leg, the phase drift against three times the input, lock and start-up times, and lock-range edges. tripler.cut judges whether the tank keeps oscillating once the input is cut. tripler.model fits the model's parameters (the tank's peak and loaded Q, the injection ratio) and runs the bracketed edge search, tripler.icarus compiles and runs the logic benches, and tripler.twoport takes fT and fmax from two-port admittances. Every printed figure carries its source (model, schematic or extracted). It reads raw files with spicelib, a maintained reader of SPICE raw files, and uses numpy; tests/ holds its pytest cases.
 
 ## Documents
 
