@@ -1,8 +1,11 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 from synthetic import ngspice_steps
 
-from tripler.cut import runs_on_its_own
+from tripler.cut import FALL, runs_on_its_own
 
 CUT = 2e-9
 BAND = (57e9, 64e9)
@@ -96,3 +99,10 @@ def test_order_does_not_matter(time, decay):
         if plain:
             assert proof.amplitude == pytest.approx(plain.amplitude, rel=0.01)
             assert proof.frequency == pytest.approx(plain.frequency, rel=1e-3)
+
+
+def test_testbench_edge_matches_the_proof():
+    text = (Path(__file__).resolve().parent.parent / "bench/tb_tripler.spice").read_text()
+    found = re.search(r"(?m)^\.param\b.*\bt_fall=([0-9.]+)p\b", text)
+    assert found, "bench/tb_tripler.spice sets no t_fall in ps"
+    assert float(found.group(1)) * 1e-12 == pytest.approx(FALL)

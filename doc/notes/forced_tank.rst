@@ -49,7 +49,7 @@ sample or run, so its rows fail for want of a figure.
 
 Choice of the numbers
 ---------------------
-The numbers come from three runs with the input cut. In the live runs the tank
+The numbers come from four runs with the input cut. In the live runs the tank
 amplitude dips after the edge and recovers. The dip is deepest at slow, where it
 reaches 0.59 of the driven amplitude 0.2 ns after the cut and is rising again
 by 0.3 ns, so the window opens there.
@@ -83,9 +83,15 @@ by 0.3 ns, so the window opens there.
      - 0.732
      - 58.96
 
-The dead tank does not ring down in a tenth of a nanosecond as an unloaded tank
-of Q 3 would. The HBT pair makes up most of its loss, so the amplitude decays
-with a time constant of about 0.6 ns (50 mV 0.3 ns after the cut, 36 mV at
+After the cut the live tank settles to its free-running state. At typical it
+kept about 261 mV at 62.77 GHz in the window, against 265 mV at 62.89 GHz in the
+freerun bench's run at the same code (signoff sim of the freerun bench at
+typical, extracted).
+
+The dead tank does not ring down within a tenth of a nanosecond, as a passive
+tank of Q 3 would (a time constant of about 16 ps). Short of starting, the HBT
+pair still makes up most of the tank's loss, and the amplitude decays with a
+time constant of about 0.6 ns (50 mV 0.3 ns after the cut, 36 mV at
 0.5 ns and 24 mV at 0.9 ns). For this reason the trend check matters as much as
 the amplitude check, and it is set to 0.95 rather than looser values: a live
 oscillator in the window is flat or still growing (1.008 to 1.093), and a fall
