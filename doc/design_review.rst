@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, a second review of the plan added cases S1 to S3, and
 the corner plan (see the corner plan) was reviewed the same way, which added C1 to C5.
+V1 came from a simulator warning rather than from a review.
 Each finding below gives the failing case, its severity, the fix taken into the
 plan or the design, and the test or run that covers it. Results are from the
 clean-clone run of .ci/run on this version, the whole IP on the extracted core
@@ -214,6 +215,20 @@ Findings
      - cosmetic
      - budget corrected in the corner plan; still under 16 mW
      - power row of the lock bench at typical
+   * - V1
+     - at fast the cosim bench's ngspice log warns that four rppd resistors of
+       the extracted core (x61, x71, x122, x172) exceed the model's vmax, while
+       the mirror of x172 (x222) does not
+     - cosmetic
+     - none in the circuit: vmax is a 9.9e9 V validity bound of r3_cmc against
+       the body, and the lines come from the operating point's diverged Newton
+       iterations (nets above 1e60 V), which the linear solver, not the
+       resistor, places on one side or the other
+     - scratch copy of the cosim deck at fast with vmax at 1.5 V: every warning
+       before the initial solution, none in the transient; at most 535 mV across
+       a resistor and 1.374 V against vss, and 0.77 mA/um for 1 ns at enable
+       against the kit's 1.2 mA/um (extracted; see the note on the resistor
+       voltage warnings)
 
 CI time
 -------
