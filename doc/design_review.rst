@@ -218,7 +218,7 @@ Findings
    * - V1
      - at fast the cosim bench's ngspice log warns that four rppd resistors of
        the extracted core (x61, x71, x122, x172) exceed the model's vmax, while
-       the mirror of x172 (x222) does not
+       the mirror of x172 (x222) does not, and at slow x222 warns as well
      - cosmetic
      - none in the circuit: vmax is a 9.9e9 V validity bound of r3_cmc against
        the body, and the lines come from the operating point's diverged Newton
