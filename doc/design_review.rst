@@ -220,15 +220,16 @@ Findings
        the extracted core (x61, x71, x122, x172) exceed the model's vmax, while
        the mirror of x172 (x222) does not, and at slow x222 warns as well
      - cosmetic
-     - none in the circuit: vmax is a 9.9e9 V validity bound of r3_cmc against
-       the body, and the lines come from the operating point's diverged Newton
-       iterations (nets above 1e60 V), which the linear solver, not the
-       resistor, places on one side or the other
+     - none in the circuit: vmax is a warning threshold of r3_cmc on the
+       voltage against the body, which the kit leaves at 9.9e9 V, and the lines
+       come from the operating point's diverged Newton iterations (nets above
+       1e60 V), which the linear solver, not the resistor, places on one side
+       or the other
      - scratch copy of the cosim deck at fast with vmax at 1.5 V: every warning
-       before the initial solution, none in the transient; at most 535 mV across
-       a resistor and 1.374 V against vss, and 0.77 mA/um for 1 ns at enable
-       against the kit's 1.2 mA/um (extracted; see the note on the resistor
-       voltage warnings)
+       before the initial solution and none in the transient, at most 535 mV
+       across a resistor and 1.374 V against vss, and 0.77 mA/um in the 1 ns
+       after enable against the kit's 1.2 mA/um (extracted; see the note on the
+       resistor voltage warnings)
 
 CI time
 -------
