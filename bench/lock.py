@@ -190,7 +190,9 @@ def main():
     # the judged window: the output envelope and the generator bias must have come to rest
     emit("envelope_rate_pct_ns", 100 * float(np.max([runs[tag]["envelope"] for tag in INPUTS])), 3)
     raw = centre["raw"]
-    emit("vb_hg_rate_mv_ns", abs(end_rate(raw.time, raw.trace(SETTLING[0]), 1 / INPUTS["20g0"], 2e-9)) * 1e3 * 1e-9, 3)
+    ends = [raw.time[-1] - 1e-9, raw.time[-1]]
+    rates = [abs(end_rate(raw.time[raw.time <= end], raw.trace(SETTLING[0])[raw.time <= end], 1 / INPUTS["20g0"])) for end in ends]
+    emit("vb_hg_rate_mv_ns", max(rates) * 1e3 * 1e-9, 3)
 
     # settling after enable, against a final value that has itself come to rest
     for name in SETTLING:
