@@ -64,6 +64,7 @@ proc makeports {} {
     global pins portorder
     set i 0
     foreach name $portorder {
+        if {![info exists pins($name)]} continue
         foreach r $pins($name) {
             lassign $r layer x1 y1 x2 y2
             box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -215,31 +216,25 @@ proc mincuts {item} {
 # ---------------------------------------------------------------------------------------
 # devices
 
-# multi-finger MOS: with dlo 0, drain vias in the upper part of each strip and source vias
-# in the lower part, so a Metal3 bar can gather each of them; with dlo 1 the other way round.
-# With under set, the gate row lies below the device instead of above it.
-proc mos {kind w l nf x y {flip 0} {under 0} {dlo 0}} {
-    set vd [expr {$dlo ? "+40" : "-40"}]
-    set vs [expr {$dlo ? "-40" : "+40"}]
+# multi-finger MOS: Via1 over the whole of every strip; drain Via2 in the upper part of each
+# strip and source Via2 in the lower part, so a Metal3 bar can gather each of them; with dlo 1
+# the other way round. With under set, the gate row lies below the device instead of above it.
+proc mos {kind w l nf x y {flip 0} {under 0} {dlo 0} {cov 100}} {
+    set cell [device $kind w $w l $l nf $nf m 1 conn_gates 1 topc 1 botc 0 viadrn $cov viasrc $cov]
     if {$under} {
-        set vd [expr {$dlo ? "-40" : "+40"}]
-        set vs [expr {$dlo ? "+40" : "-40"}]
-        set cell [device $kind w $w l $l nf $nf m 1 conn_gates 1 topc 1 botc 0 \
-                      viadrn $vd viasrc $vs]
         place $cell $x $y [expr {$flip ? "180" : "v"}]
         set mid [expr {$y + 0.095}]
         set gate [expr {$y - $w / 2.0 - 0.125}]
     } else {
-        set cell [device $kind w $w l $l nf $nf m 1 conn_gates 1 topc 1 botc 0 \
-                      viadrn $vd viasrc $vs]
         place $cell $x $y [expr {$flip ? "h" : "0"}]
         set mid [expr {$y - 0.095}]
         set gate [expr {$y + $w / 2.0 + 0.125}]
     }
     set pitch [expr {$l + 0.38}]
     set sign [expr {$flip ? -1 : 1}]
-    set up [list [expr {$mid + 0.35}] [expr {$mid + 0.35 * $w}]]
-    set down [list [expr {$mid - 0.35 * $w}] [expr {$mid - 0.35}]]
+    set reach [expr {$w / 2.0 - 0.2}]
+    set up [list [expr {$mid + 0.12}] [expr {$mid + $reach}]]
+    set down [list [expr {$mid - $reach}] [expr {$mid - 0.12}]]
     lassign [expr {$dlo ? $down : $up}] dlow dhigh
     lassign [expr {$dlo ? $up : $down}] slow shigh
     set drains {}
@@ -248,28 +243,24 @@ proc mos {kind w l nf x y {flip 0} {under 0} {dlo 0}} {
     set svias {}
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$x + $sign * ($k - $nf / 2.0) * $pitch}]
+        # the generator's own Via1 cuts of this strip, counted as Magic cuts them
+        set v1 [viaseen 1 [expr {$sx - 0.12}] [expr {$mid - $w / 2.0}] [expr {$sx + 0.12}] [expr {$mid + $w / 2.0}]]
         if {$k % 2 == 0} {
             lappend drains $sx
-            lappend dvias [list v [via 2 [expr {$sx - 0.15}] $dlow [expr {$sx + 0.15}] $dhigh 0.0]]
+            lappend dvias [list s [list v $v1] [list v [via 2 [expr {$sx - 0.15}] $dlow [expr {$sx + 0.15}] $dhigh 0.0]]]
         } else {
             lappend sources $sx
-            lappend svias [list v [via 2 [expr {$sx - 0.15}] $slow [expr {$sx + 0.15}] $shigh 0.0]]
+            lappend svias [list s [list v $v1] [list v [via 2 [expr {$sx - 0.15}] $slow [expr {$sx + 0.15}] $shigh 0.0]]]
         }
     }
     set left [expr {$x - $nf / 2.0 * $pitch - 0.16}]
     set right [expr {$x + $nf / 2.0 * $pitch + 0.16}]
     rect metal3 $left $dlow $right $dhigh
     rect metal3 $left $slow $right $shigh
-    # the generator's own Via1 cuts of the drain and the source strips, counted as Magic cuts them
-    set top [expr {$mid + $w / 2.0}]
-    set bot [expr {$mid - $w / 2.0}]
-    set dv1 [viaseen 1 $left [expr {$dlo ? $bot : $mid}] $right [expr {$dlo ? $mid : $top}]]
-    set sv1 [viaseen 1 $left [expr {$dlo ? $mid : $bot}] $right [expr {$dlo ? $top : $mid}]]
     return [dict create drains $drains sources $sources \
                 drain [expr {($dlow + $dhigh) / 2.0}] source [expr {($slow + $shigh) / 2.0}] \
                 dbar [list $dlow $dhigh] sbar [list $slow $shigh] \
-                dpath [list s [list v $dv1] [list p {*}$dvias]] \
-                spath [list s [list v $sv1] [list p {*}$svias]] \
+                dpath [list p {*}$dvias] spath [list p {*}$svias] \
                 gate $gate left $left right $right mid $mid]
 }
 
@@ -723,21 +714,26 @@ proc trimsw {w nf x y flip} {
     set sign [expr {$flip ? -1 : 1}]
     set drains {}
     set sources {}
+    set dv1 {}
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$x + $sign * ($k - $nf / 2.0) * 0.51}]
-        if {$k % 2 == 0} { lappend drains $sx } else { lappend sources $sx }
+        if {$k % 2 == 0} {
+            lappend drains $sx
+            lappend dv1 [list v [viaseen 1 [expr {$sx - 0.12}] [expr {$mid - $w / 2.0}] [expr {$sx + 0.12}] [expr {$mid + $w / 2.0}]]]
+        } else {
+            lappend sources $sx
+        }
     }
     set left [expr {$x - $nf / 2.0 * 0.51 - 0.16}]
     set right [expr {$x + $nf / 2.0 * 0.51 + 0.16}]
-    set dv1 [viaseen 1 $left [expr {$mid - $w / 2.0}] $right [expr {$mid + $w / 2.0}]]
     return [dict create drains $drains sources $sources mid $mid left $left right $right \
-                gate [expr {$y - $w / 2.0 - 0.125}] dv1 $dv1]
+                gate [expr {$y - $w / 2.0 - 0.125}] dv1 [list p {*}$dv1]]
 }
 
 set track(trim1) 23.2
 set track(trim0) 24.0
 set tail_y 40.0
-set tailrow [mos sg13_lv_nmos $size(tail_w) $size(tail_l) $size(tail_nf) 0 $tail_y 0 0 1]
+set tailrow [mos sg13_lv_nmos $size(tail_w) $size(tail_l) $size(tail_nf) 0 $tail_y 0 0 1 85]
 lassign [dict get $tailrow dbar] tdb tdt
 lassign [dict get $tailrow sbar] tsb tst
 
@@ -794,11 +790,11 @@ foreach s {-1 1} {
         set sw [trimsw $size(trim${code}_w) $size(trim${code}_nf) $x 26.0 [expr {$s > 0}]]
         set half [expr {$size(trim${code}_nf) / 2.0 * 0.51 + 0.16}]
         set mid [dict get $sw mid]
-        set pw [expr {max($half, 1.5)}]
-        set d2 [via 2 [expr {$x - $half}] [expr {$mid - 0.75}] [expr {$x + $half}] [expr {$mid + 0.9}]]
+        set pw 2.0
+        set d2 [via 2 [expr {$x - $pw}] [expr {$mid - 0.75}] [expr {$x + $pw}] [expr {$mid + 0.9}]]
         set d34 [vstack 3 5 [expr {$x - $pw}] [expr {$mid - 0.75}] [expr {$x + $pw}] [expr {$mid + 0.9}]]
         set sm5 [strap metal5 [expr {$x - $pw}] [expr {$mid - 0.75}] [expr {$x + $pw}] [expr {$yq - $cap / 2.0}]]
-        set path(trim${code}_bot_$side) [list s [list v [dict get $sw dv1]] [list v $d2] $d34 \
+        set path(trim${code}_bot_$side) [list s [dict get $sw dv1] [list v $d2] $d34 \
                                              [list q $sm5 $mid $yq]]
         gatestub [lindex [dict get $sw drains] 0] [dict get $sw gate] $track(trim$code)
         set trimx($code,$side) [lindex [dict get $sw drains] 0]
@@ -821,7 +817,7 @@ foreach s {-1 1} {
         wire metal5 $xcap [expr {$yq + $cap / 2.0}] $xcap [expr {$ybend + 0.5}] 1.0
         wire metal5 $xcap $ybend [expr {$x + $s * 0.5}] $ybend 1.0
         wire metal5 $x [expr {$ybend - 0.5}] $x [expr {$top + 0.3}] 1.0
-        rect metal1 [expr {$x - 0.3}] [expr {$bottom - 0.3}] [expr {$s * 26.25}] [expr {$bottom + 0.3}]
+        rect metal1 [expr {$x - $s * 0.3}] [expr {$bottom - 0.3}] [expr {$s * 26.25}] [expr {$bottom + 0.3}]
     }
 }
 
@@ -912,7 +908,11 @@ set ybot [expr {$btrack(tie_n) - 2.6}]
 foreach t [list [list [lindex $trunk 0] [lindex $trunk 1]] [list [expr {-[lindex $trunk 1]}] [expr {-[lindex $trunk 0]}]] \
                {-26.25 -24.75} {24.75 26.25}] {
     lassign $t a b
-    set lo [expr {abs($a) > 30 ? $ybot : -0.2}]
+    set lo [expr {abs($a) > 30 ? $ybot + 2.5 : -0.2}]
+    if {abs($a) > 30} {
+        rect metal1 $a $ybot $b $lo
+        rect metal2 $a $ybot $b $lo
+    }
     via 1 $a $lo $b $tsb
     vstack 2 4 $a $tsb $b $tst
 }
@@ -1017,6 +1017,22 @@ foreach {name net element pin} $table {
     lappend report [format "%-12s %.3f ohm (budget %.1f, %s), fewest cuts in series: %s" $name $r $budget($kind) $ok [mincuts $path($name)]]
 }
 close $f
+# each term of a path, for the log
+proc explain {item {depth 2}} {
+    set kind [lindex $item 0]
+    set pad [string repeat " " $depth]
+    if {$kind in {s p}} {
+        puts "$pad$kind [format %.3f [ohms $item]]"
+        foreach i [lrange $item 1 end] { explain $i [expr {$depth + 2}] }
+    } else {
+        global cuts
+        set extra [expr {$kind eq "v" ? "$cuts([lindex $item 1]) cuts" : ""}]
+        puts "$pad[lrange $item 0 1] [format %.3f [ohms $item]] $extra"
+    }
+}
+if {[info exists env(WIRING_EXPLAIN)]} {
+    foreach name $env(WIRING_EXPLAIN) { puts $name; explain $path($name) }
+}
 puts "wiring paths:"
 foreach line $report { puts "  $line" }
 
