@@ -227,11 +227,17 @@ proc amps {item} {
 # ---------------------------------------------------------------------------------------
 # devices
 
-# multi-finger MOS: Via1 over the whole of every strip; drain Via2 in the upper part of each
-# strip and source Via2 in the lower part, so a Metal3 bar can gather each of them; with dlo 1
-# the other way round. With under set, the gate row lies below the device instead of above it.
-proc mos {kind w l nf x y {flip 0} {under 0} {dlo 0} {cov 100}} {
-    set cell [device $kind w $w l $l nf $nf m 1 conn_gates 1 topc 1 botc 0 viadrn $cov viasrc $cov]
+# multi-finger MOS: drain Via1 and Via2 in the upper part of each strip and source Via1 and
+# Via2 in the lower part, so a Metal3 bar can gather each of them and the drain and source
+# strips' Metal2 do not run side by side; with dlo 1 the other way round. With under set, the gate row lies below the device instead of above it.
+proc mos {kind w l nf x y {flip 0} {under 0} {dlo 0} {cov 45}} {
+    # the generator anchors "+" vias at the cell's bottom and "-" vias at its top; turned
+    # over ("v", "180") the cell puts "+" at the top
+    set up [expr {$under ? "+" : "-"}]
+    set down [expr {$under ? "-" : "+"}]
+    set vd [expr {$dlo ? "$down$cov" : "$up$cov"}]
+    set vs [expr {$dlo ? "$up$cov" : "$down$cov"}]
+    set cell [device $kind w $w l $l nf $nf m 1 conn_gates 1 topc 1 botc 0 viadrn $vd viasrc $vs]
     if {$under} {
         place $cell $x $y [expr {$flip ? "180" : "v"}]
         set mid [expr {$y + 0.095}]
@@ -244,8 +250,8 @@ proc mos {kind w l nf x y {flip 0} {under 0} {dlo 0} {cov 100}} {
     set pitch [expr {$l + 0.38}]
     set sign [expr {$flip ? -1 : 1}]
     set reach [expr {$w / 2.0 - 0.2}]
-    set up [list [expr {$mid + 0.12}] [expr {$mid + $reach}]]
-    set down [list [expr {$mid - $reach}] [expr {$mid - 0.12}]]
+    set up [list [expr {$mid + 0.3}] [expr {$mid + $reach}]]
+    set down [list [expr {$mid - $reach}] [expr {$mid - 0.3}]]
     lassign [expr {$dlo ? $down : $up}] dlow dhigh
     lassign [expr {$dlo ? $up : $down}] slow shigh
     set drains {}
@@ -653,27 +659,33 @@ foreach p {xdrain_p xsource_p xdrain_n xsource_n} {
 }
 
 # =======================================================================================
-# tank: two TopMetal1 crossbars of the same shape over the cascode, tn's nearer the drains,
-# each joined by TopVia2 to its own TopMetal2 strap; the straps rise mirrored on either side
-# of the axis to the tp and tn pins on the top edge. Each cascode half rises on Metal5 to its
+# tank: two TopMetal1 crossbars of the same shape, mirrored, over the cascode, tn's nearer the
+# drains, each joined by TopVia2 to its own TopMetal2 strap; the straps rise mirrored on
+# either side of the axis to the tp and tn pins on the top edge. Each cascode half rises on Metal5 to its
 # crossbar; each HBT's base drops on Metal5 to the other side's crossbar.
-set cross(tn) {18.2 22.2}
-set cross(tp) {23.9 27.9}
-set crossx 9.6
-set strapx {5.6 9.6}
+set cross(tn) {16.2 20.2}
+set cross(tp) {24.3 28.3}
+# each bar reaches from its own strap across the axis only as far as the other side's outer
+# cascode riser, so neither bar runs under the other net's strap; the two are mirror images
+set crossin 7.3
+set crossx 11.6
+set strapx {7.6 11.6}
 set yq 32.5
 set xq 5.0
 set plate {30.0 35.0}
 set ytop 49.5
 
-foreach net {tp tn} {
+# the bars themselves are 2 um tall (TopMetal1 is cheap in ohms), which keeps their overlap
+# with the other net's Metal5 small; the TopVia1 and TopVia2 landings on them are 4 um
+foreach {net s} {tp -1 tn 1} {
     lassign $cross($net) b t
-    set bar6($net) [strap metal6 -$crossx $b $crossx $t]
+    set c [expr {($b + $t) / 2.0}]
+    set bar6($net) [strap metal6 [expr {$s * $crossx}] [expr {$c - 1.0}] [expr {-$s * $crossin}] [expr {$c + 1.0}]]
 }
 foreach s {-1 1} {
     set own [expr {$s < 0 ? "tp" : "tn"}]
     lassign $strapx a b
-    set strap7($own) [strap metal7 [expr {$s * $a}] [lindex $cross(tn) 0] [expr {$s * $b}] $ytop]
+    set strap7($own) [strap metal7 [expr {$s * $a}] [lindex $cross($own) 0] [expr {$s * $b}] $ytop]
     # the crossbar's landing under its own strap
     lassign $cross($own) cb ct
     set land($own) [via 6 [expr {$s * $a}] $cb [expr {$s * $b}] $ct]
@@ -743,8 +755,10 @@ proc trimsw {w nf x y flip} {
 
 set track(trim1) 23.2
 set track(trim0) 24.0
+# the collector and base pads keep 0.68 um from the emitter's Metal2 to Metal4 lead
+set padin 1.45
 set tail_y 40.0
-set tailrow [mos sg13_lv_nmos $size(tail_w) $size(tail_l) $size(tail_nf) 0 $tail_y 0 0 1 85]
+set tailrow [mos sg13_lv_nmos $size(tail_w) $size(tail_l) $size(tail_nf) 0 $tail_y 0 0 1]
 lassign [dict get $tailrow dbar] tdb tdt
 lassign [dict get $tailrow sbar] tsb tst
 
@@ -757,22 +771,25 @@ foreach s {-1 1} {
     # collector: Metal1 widened outwards inside the cell's ring, a Via1 array on it,
     # Via2 to Via4 arrays on wider pads, TopVia1 up to the tank plate
     rect metal1 {*}[hbtrect $s 1.01 -0.925 2.9 0.925]
-    set c1 [via 1 {*}[hbtrect $s 1.01 -0.925 2.9 0.925]]
-    set c24 [vstack 2 5 {*}[hbtrect $s 1.0 -2.5 4.2 2.5]]
-    set c5 [via 5 {*}[hbtrect $s 1.0 -2.5 4.2 2.5]]
+    set c1 [via 1 {*}[hbtrect $s $padin -0.925 2.9 0.925]]
+    set c24 [vstack 2 5 {*}[hbtrect $s $padin -2.5 4.2 2.5]]
+    set c5 [via 5 {*}[hbtrect $s $padin -2.5 4.2 2.5]]
     lassign $plate pb pt
-    set plate6($own) [strap metal6 [expr {$s * [lindex $strapx 0]}] $pb [expr {$s * 19.6}] $pt]
-    set pland($own) [via 6 [expr {$s * [lindex $strapx 0]}] $pb [expr {$s * 11.6}] $pt]
+    set plate6($own) [strap metal6 [expr {$s * 5.6}] $pb [expr {$s * 19.6}] $pt]
+    set pland($own) [via 6 [expr {$s * [lindex $strapx 0]}] $pb [expr {$s * [lindex $strapx 1]}] $pt]
     set xc [expr {$s * ($xq + 2.6)}]
-    set xl [expr {$s * ([lindex $strapx 0] + 11.6) / 2.0}]
+    set xl [expr {$s * ([lindex $strapx 0] + [lindex $strapx 1]) / 2.0}]
     set path(collector_$side) [list s [list v $c1] $c24 [list v $c5] [list q $plate6($own) $xc $xl] [list v $pland($own)]]
 
     # base: the same towards the axis, then Metal5 down to the other side's crossbar
     rect metal1 {*}[hbtrect $s -2.9 -0.975 -1.02 0.975]
-    set b1 [via 1 {*}[hbtrect $s -2.9 -0.975 -1.02 0.975]]
-    set b24 [vstack 2 5 {*}[hbtrect $s -4.2 -2.5 -1.0 2.5]]
-    lassign [hbtrect $s -4.2 -2.5 -1.0 2.5] bx1 - bx2 -
+    set b1 [via 1 {*}[hbtrect $s -2.9 -0.975 -$padin 0.975]]
+    set b24 [vstack 2 5 {*}[hbtrect $s -4.2 -2.5 -$padin 2.5]]
+    lassign [hbtrect $s -4.2 -2.5 -$padin 2.5] bx1 - bx2 -
     lassign $cross($other) cb ct
+    # the drop keeps 0.9 um from the outer cascode riser beside it
+    set bx1 [expr {$s < 0 ? $bx1 + 0.6 : $bx1}]
+    set bx2 [expr {$s < 0 ? $bx2 : $bx2 - 0.6}]
     set bm5 [strap metal5 $bx1 $cb $bx2 [expr {$yq - 2.5}]]
     set b5 [via 5 $bx1 $cb $bx2 $ct]
     set hub [expr {($other eq "tp" ? -1 : 1) * ([lindex $strapx 0] + [lindex $strapx 1]) / 2.0}]
