@@ -673,6 +673,9 @@ set strapx {7.6 11.6}
 set yq 32.5
 set xq 5.0
 set plate {30.0 35.0}
+# the plate is a 2.4 um bar along the HBT and the trim capacitors' top plates, widened to
+# the full 5 um only where TopVia2 lands on it
+set pbar {31.3 33.7}
 set ytop 49.5
 
 # the bars themselves are 2 um tall (TopMetal1 is cheap in ohms), which keeps their overlap
@@ -765,6 +768,9 @@ set track(trim1) 23.2
 set track(trim0) 24.0
 # the collector and base pads keep 0.68 um from the emitter's Metal2 to Metal4 lead
 set padin 1.45
+# and reach 1.5 um either side of the cell's axis: wider pads cost more in capacitance than
+# they save in ohms
+set padw 1.5
 set tail_y 40.0
 set tailrow [mos sg13_lv_nmos $size(tail_w) $size(tail_l) $size(tail_nf) 0 $tail_y 0 0 1]
 lassign [dict get $tailrow dbar] tdb tdt
@@ -780,10 +786,10 @@ foreach s {-1 1} {
     # Via2 to Via4 arrays on wider pads, TopVia1 up to the tank plate
     rect metal1 {*}[hbtrect $s 1.01 -0.925 2.9 0.925]
     set c1 [via 1 {*}[hbtrect $s $padin -0.925 2.9 0.925]]
-    set c24 [vstack 2 5 {*}[hbtrect $s $padin -2.5 4.2 2.5]]
-    set c5 [via 5 {*}[hbtrect $s $padin -2.5 4.2 2.5]]
+    set c24 [vstack 2 5 {*}[hbtrect $s $padin -$padw 4.2 $padw]]
+    set c5 [via 5 {*}[hbtrect $s $padin -$padw 4.2 $padw]]
     lassign $plate pb pt
-    set plate6($own) [strap metal6 [expr {$s * 5.6}] $pb [expr {$s * 19.6}] $pt]
+    set plate6($own) [strap metal6 [expr {$s * 5.6}] [lindex $pbar 0] [expr {$s * 19.6}] [lindex $pbar 1]]
     set pland($own) [via 6 [expr {$s * [lindex $strapx 0]}] $pb [expr {$s * [lindex $strapx 1]}] $pt]
     set xc [expr {$s * ($xq + 2.6)}]
     set xl [expr {$s * ([lindex $strapx 0] + [lindex $strapx 1]) / 2.0}]
@@ -792,13 +798,13 @@ foreach s {-1 1} {
     # base: the same towards the axis, then Metal5 down to the other side's crossbar
     rect metal1 {*}[hbtrect $s -2.9 -0.975 -1.02 0.975]
     set b1 [via 1 {*}[hbtrect $s -2.9 -0.975 -$padin 0.975]]
-    set b24 [vstack 2 5 {*}[hbtrect $s -4.2 -2.5 -$padin 2.5]]
-    lassign [hbtrect $s -4.2 -2.5 -$padin 2.5] bx1 - bx2 -
+    set b24 [vstack 2 5 {*}[hbtrect $s -4.2 -$padw -$padin $padw]]
+    lassign [hbtrect $s -4.2 -$padw -$padin $padw] bx1 - bx2 -
     lassign $cross($other) cb ct
     # the drop keeps 0.9 um from the outer cascode riser beside it
     set bx1 [expr {$s < 0 ? $bx1 + 0.6 : $bx1}]
     set bx2 [expr {$s < 0 ? $bx2 : $bx2 - 0.6}]
-    set bm5 [strap metal5 $bx1 $cb $bx2 [expr {$yq - 2.5}]]
+    set bm5 [strap metal5 $bx1 $cb $bx2 $yq]
     set b5 [via 5 $bx1 $cb $bx2 $ct]
     set hub [expr {($other eq "tp" ? -1 : 1) * ([lindex $strapx 0] + [lindex $strapx 1]) / 2.0}]
     set path(base_$side) [list s [list v $b1] $b24 [list q $bm5 $yq [expr {($cb + $ct) / 2.0}]] [list v $b5] \
