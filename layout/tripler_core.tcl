@@ -688,7 +688,12 @@ foreach {net s} {tp -1 tn 1} {
 foreach s {-1 1} {
     set own [expr {$s < 0 ? "tp" : "tn"}]
     lassign $strapx a b
-    set strap7($own) [strap metal7 [expr {$s * $a}] [lindex $cross($own) 0] [expr {$s * $b}] $ytop]
+    # 2.5 um wide between its landings, which are 4 um for two by two TopVia2 cuts
+    set strap7($own) [strap metal7 [expr {$s * $a}] [lindex $cross($own) 0] [expr {$s * ($a + 2.5)}] $ytop]
+    # full width across a gap narrower than TopMetal2's spacing between two landings
+    if {[lindex $plate 0] - [lindex $cross($own) 1] < 2.0} {
+        rect metal7 [expr {$s * $a}] [lindex $cross($own) 1] [expr {$s * $b}] [lindex $plate 0]
+    }
     # the crossbar's landing under its own strap
     lassign $cross($own) cb ct
     set land($own) [via 6 [expr {$s * $a}] $cb [expr {$s * $b}] $ct]
@@ -989,7 +994,7 @@ foreach s {-1 1} {
     set e [expr {$s * $edge}]
     # tank: the TopMetal2 straps end on the top edge
     set own [expr {$s < 0 ? "tp" : "tn"}]
-    pin $own metal7 [expr {$s * [lindex $strapx 0]}] [expr {$ytop - 2.0}] [expr {$s * [lindex $strapx 1]}] $ytop
+    pin $own metal7 [expr {$s * [lindex $strapx 0]}] [expr {$ytop - 2.0}] [expr {$s * ([lindex $strapx 0] + 2.5)}] $ytop
     # input: TopVia2 on the input capacitor's top plate, TopMetal2 down to the bottom edge
     via 6 [expr {$s * 15 - 2.0}] -29.0 [expr {$s * 15 + 2.0}] -25.0
     rect metal7 [expr {$s * 15 - 1.5}] $ybot [expr {$s * 15 + 1.5}] -25.0
