@@ -980,7 +980,7 @@ foreach t [list [list [lindex $trunk 0] [lindex $trunk 1]] [list [expr {-[lindex
     vstack 2 4 $a $tsb $b $tst
 }
 # the generator's ties, the inner trunks and the outer trunks
-rect metal1 $xl -0.2 $xr 0.2
+rect metal1 $xl -0.5 $xr 0.5
 via 1 -26.25 -0.5 26.25 0.5
 # bar under the bias, joined to its NMOS tie row
 rect metal1 [expr {$x0 + 0.1}] $ybot [expr {$btrack(right) - 1.0}] [expr {$btrack(tie_n) + 0.2}]
