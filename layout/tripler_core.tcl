@@ -982,10 +982,24 @@ foreach t [list [list [lindex $trunk 0] [lindex $trunk 1]] [list [expr {-[lindex
 # the generator's ties, the inner trunks and the outer trunks
 rect metal1 $xl -0.5 $xr 0.5
 via 1 -26.25 -0.5 26.25 0.5
-# bar under the bias, joined to its NMOS tie row
-rect metal1 [expr {$x0 + 0.1}] $ybot [expr {$btrack(right) - 1.0}] [expr {$btrack(tie_n) + 0.2}]
+# bar under the bias, which holds the vss pin; the bias's own ground is not joined to it
 via 1 $xl $ybot $xr [expr {$ybot + 2.0}]
 pin vss metal2 -20.0 $ybot 20.0 [expr {$ybot + 2.0}]
+
+# the bias's ground is taken beside the tail: its vss track rises on its own line (Metal3
+# past the bias's tracks, Metal5 above) to the Metal5 over the tail's source bar, so the
+# tail current's drop along the vss trunks stays out of vb_osc's reference
+set xgnd [expr {$x0 - 1.0}]
+set ygnd 46.2
+via 3 [expr {$xgnd - 0.4}] [expr {$btrack(vss) - 0.7}] [expr {$xgnd + 0.4}] [expr {$btrack(vss) + 0.2}]
+lappend bspan(vss) $xgnd
+wire metal3 $xgnd [expr {$btrack(vss) - 0.7}] $xgnd [expr {$ybiastop + 0.4}] 0.8
+rect metal3 [expr {$xgnd - 0.4}] [expr {$ybiastop - 0.4}] [expr {$xgnd + 0.4}] [expr {$ybiastop + 0.4}]
+via 3 [expr {$xgnd - 0.4}] [expr {$ybiastop - 0.4}] [expr {$xgnd + 0.4}] [expr {$ybiastop + 0.4}]
+via 4 [expr {$xgnd - 0.4}] [expr {$ybiastop - 0.4}] [expr {$xgnd + 0.4}] [expr {$ybiastop + 0.4}]
+wire metal5 $xgnd [expr {$ybiastop - 0.4}] $xgnd [expr {$ygnd + 0.4}] 0.8
+wire metal5 [expr {$xgnd - 0.4}] $ygnd -7.6 $ygnd 0.8
+wire metal5 -8.0 [expr {$ygnd + 0.4}] -8.0 [expr {$tst - 0.1}] 0.8
 
 # =======================================================================================
 # ports on the edges
