@@ -688,8 +688,8 @@ foreach {net s} {tp -1 tn 1} {
 foreach s {-1 1} {
     set own [expr {$s < 0 ? "tp" : "tn"}]
     lassign $strapx a b
-    # 2.5 um wide between its landings, which are 4 um for two by two TopVia2 cuts
-    set strap7($own) [strap metal7 [expr {$s * $a}] [lindex $cross($own) 0] [expr {$s * ($a + 2.5)}] $ytop]
+    # 2 um wide between its landings, which are 4 um for two by two TopVia2 cuts
+    set strap7($own) [strap metal7 [expr {$s * $a}] [lindex $cross($own) 0] [expr {$s * ($a + 2.0)}] $ytop]
     # full width across a gap narrower than TopMetal2's spacing between two landings
     if {[lindex $plate 0] - [lindex $cross($own) 1] < 2.0} {
         rect metal7 [expr {$s * $a}] [lindex $cross($own) 1] [expr {$s * $b}] [lindex $plate 0]
@@ -816,15 +816,17 @@ foreach s {-1 1} {
                               [list q $bar6($other) [expr {($bx1 + $bx2) / 2.0}] $hub] [list v $land($other)] \
                               [list q $strap7($other) [expr {($cb + $ct) / 2.0}] $yq]]
 
-    # emitter: the cell's own Via1 cuts, then Metal2, Metal3 and Metal4 straight up to the
-    # tail's drain bar, with Via2 and Via3 arrays all along
+    # emitter: the cell's own Via1 cuts, then Metal2 and Metal3 straight up to the tail's
+    # drain bar, with a Via2 array all along (no Metal4, which would face the collector and
+    # base pads for little gain in ohms)
     set e1 [viaseen 1 {*}[hbtrect $s -0.785 -0.925 0.77 0.925]]
     lassign [hbtrect $s -0.785 -0.925 0.77 0.925] ex1 ey1 ex2 ey2
-    set e2 [via 2 $ex1 $ey1 $ex2 [expr {$tail_y - $size(tail_w) / 2.0 - 0.35}]]
-    set e3 [via 3 $ex1 $ey1 $ex2 $tdt]
+    set ym2 [expr {$tail_y - $size(tail_w) / 2.0 - 0.35}]
+    set e2 [via 2 $ex1 $ey1 $ex2 $ym2]
+    set em2 [strap metal2 $ex1 $ey1 $ex2 $ym2]
     set em3 [strap metal3 $ex1 $ey1 $ex2 $tdt]
-    set em4 [strap metal4 $ex1 $ey1 $ex2 $tdt]
-    set path(emitter_$side) [list s [list v $e1] [list v $e2] [list q2 $em3 $em4 $yq [expr {($tdb + $tdt) / 2.0}]]]
+    set path(emitter_$side) [list s [list v $e1] [list v $e2] [list q2 $em2 $em3 $yq $ym2] \
+                                 [list q $em3 $ym2 [expr {($tdb + $tdt) / 2.0}]]]
 
     # trim capacitors beside the HBT under the tank plate; switches below them with their
     # drains under a Metal2 pad and Via2 to Via4 arrays, Metal5 up to the bottom plate
@@ -1008,7 +1010,7 @@ foreach s {-1 1} {
     set e [expr {$s * $edge}]
     # tank: the TopMetal2 straps end on the top edge
     set own [expr {$s < 0 ? "tp" : "tn"}]
-    pin $own metal7 [expr {$s * [lindex $strapx 0]}] [expr {$ytop - 2.0}] [expr {$s * ([lindex $strapx 0] + 2.5)}] $ytop
+    pin $own metal7 [expr {$s * [lindex $strapx 0]}] [expr {$ytop - 2.0}] [expr {$s * ([lindex $strapx 0] + 2.0)}] $ytop
     # input: TopVia2 on the input capacitor's top plate, TopMetal2 down to the bottom edge
     via 6 [expr {$s * 15 - 2.0}] -29.0 [expr {$s * 15 + 2.0}] -25.0
     rect metal7 [expr {$s * 15 - 1.5}] $ybot [expr {$s * 15 + 1.5}] -25.0
