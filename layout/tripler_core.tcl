@@ -569,7 +569,7 @@ proc biastracks {} {
 set order {xp gp gcp gcn gn xn}
 foreach net $order { set track($net) [expr {6.7 + 1.06 * [lsearch $order $net]}] }
 array set twidth {xp 0.72 xn 0.72 gp 0.3 gn 0.3 gcp 0.3 gcn 0.3}
-set span(gp) {-16.65 10.05}; set span(xp) {-14.3 20.05}; set span(gcp) {-20.75 7.2}
+set span(gp) {-16.65 10.05}; set span(xp) {-14.3 20.05}; set span(gcp) {-20.75 8.7}
 set span(gn) {-8.2 16.65}
 
 # generator pair M3 and M4, two halves each, on a common centroid: xp outer, xn inner
@@ -582,7 +582,8 @@ ptaprow -18 18 0 $legs [dict get [lindex $gen 1] source]
 
 # cascode pair M5 and M6, gate row below so that nothing but the tank lies above the drains:
 # tp outer, tn inner
-set cas [pairrow $size(cas_w) $size(cas_l) $size(cas_nf) 0 15.425 1.0 1]
+# the halves stand 2 um apart, which keeps tp's outer drains and tn's inner drains apart
+set cas [pairrow $size(cas_w) $size(cas_l) $size(cas_nf) 0 15.425 2.0 1]
 set gengate [dict get [lindex $gen 1] gate]
 set casgate [dict get [lindex $cas 1] gate]
 
@@ -618,16 +619,17 @@ foreach s {-1 1} {
     set tv [via 3 [expr {$x - $hw}] [expr {$track(xp) - $tw}] [expr {$x + $hw}] [expr {$track(xp) + $tw}]]
     set xtrack($side) [strap metal3 [expr {$s * 14.3}] [expr {$track(xp) - $tw}] [expr {$s * 4.9}] [expr {$track(xp) + $tw}]]
     set path(xdrain_p,$side) [list s [dict get $gouter dpath] [bar $gouter dbar] $pad [list q $st $ybar $track(xp)] [list v $tv] \
-                                  [list q $xtrack($side) [expr {$s * 13.4}] [expr {$s * 9.6}]]]
+                                  [list q $xtrack($side) [expr {$s * 13.4}] [expr {$s * 10.34}]]]
 
     # xp into the cascode's outer sources
-    set x [expr {$s * 5.775}]
+    set x [expr {([dict get $couter left] + [dict get $couter right]) / 2.0}]
+    set xhub [expr {($s * 13.4 + $x) / 2.0}]
     set pad [xpad $couter sbar]
     set ybar [dict get $couter source]
     set st [strap metal4 [expr {$x - $hw}] [expr {$track(xp) - $tw}] [expr {$x + $hw}] $ybar]
     set tv [via 3 [expr {$x - $hw}] [expr {$track(xp) - $tw}] [expr {$x + $hw}] [expr {$track(xp) + $tw}]]
     set path(xsource_p,$side) [list s [dict get $couter spath] [bar $couter sbar] $pad [list q $st $ybar $track(xp)] [list v $tv] \
-                                   [list q $xtrack($side) [expr {$s * 5.775}] [expr {$s * 9.6}]]]
+                                   [list q $xtrack($side) $x $xhub]]
 
     # xn straight up the inner halves
     set x [expr {$s * 1.3}]
@@ -641,8 +643,8 @@ foreach s {-1 1} {
     set path(xsource_n,$side) [list s [dict get $cinner spath] [bar $cinner sbar] $cpad [list q $st $yc $track(xn)]]
 
     gatestub [expr {$s * 9.85}] $gengate $track(gp)
-    gatestub [expr {$s * 8.0}] $gengate $track(gn)
-    gatestub [expr {$s * 7.0}] $casgate $track(gcp)
+    gatestub [expr {$s * 6.0}] $gengate $track(gn)
+    gatestub [expr {$s * 8.45}] $casgate $track(gcp)
     gatestub [expr {$s * 3.0}] $casgate $track(gcn)
 }
 foreach net {gp xp gcp} {
@@ -667,9 +669,9 @@ set cross(tn) {16.2 20.2}
 set cross(tp) {24.3 28.3}
 # each bar reaches from its own strap across the axis only as far as the other side's outer
 # cascode riser, so neither bar runs under the other net's strap; the two are mirror images
-set crossin 7.3
-set crossx 11.6
-set strapx {7.6 11.6}
+set crossin 8.8
+set crossx 13.2
+set strapx {9.2 13.2}
 set yq 32.5
 set xq 5.0
 set plate {30.0 35.0}
@@ -723,7 +725,7 @@ foreach {net side} {tp p tn n} {
                                [list q $strap7($net) [expr {($cb + $ct) / 2.0}] $yq]]
 }
 # TopMetal1 between landings of one net that lie closer than TopMetal1's spacing
-foreach {net x1 x2} {tp -7.6 -7.21 tp 2.95 4.34 tn -0.49 0.49} {
+foreach {net x1 x2} {tp -9.2 -8.71} {
     lassign $cross($net) cb ct
     rect metal6 $x1 $cb $x2 $ct
 }
@@ -881,9 +883,9 @@ ptap [expr {$c - 0.2}] $b [expr {$c + 0.2}] $d
 foreach s {-1 1} {
     rect metal1 [expr {$s * 9.45}] 27.9 [expr {$s * 10.5}] [expr {$b + 0.2}]
 }
-ring -8.0 12.6 8.0 18.3
+ring -9.4 12.6 9.4 18.3
 foreach s {-1 1} {
-    rect metal1 [expr {$s * 8.0}] 12.4 [expr {$s * 26.25}] 12.8
+    rect metal1 [expr {$s * 9.4}] 12.4 [expr {$s * 26.25}] 12.8
 }
 
 # the tail: drains towards the HBTs, sources up into a Metal4 and Metal5 vss bar
