@@ -643,7 +643,7 @@ foreach s {-1 1} {
     set path(xsource_n,$side) [list s [dict get $cinner spath] [bar $cinner sbar] $cpad [list q $st $yc $track(xn)]]
 
     gatestub [expr {$s * 9.85}] $gengate $track(gp)
-    gatestub [expr {$s * 6.0}] $gengate $track(gn)
+    gatestub [expr {$s * 4.2}] $gengate $track(gn)
     gatestub [expr {$s * 8.45}] $casgate $track(gcp)
     gatestub [expr {$s * 3.0}] $casgate $track(gcn)
 }
