@@ -27,12 +27,10 @@ build/xschem/%.spice: xschem/%.sch
 # the drawn core; Magic leaves EXTBlock out of its GDS, so it is added afterwards
 layout: build/layout/tripler_core.gds build/tripler_core_lvs.spice
 
-# the layout script also writes the series resistance of each drawn RF path into tripler_core_wiring.txt
 build/layout/tripler_core.gds: layout/tripler_core.tcl layout/extblock.py
-	@rm -f $@ build/layout/tripler_core_wiring.txt
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tripler_core.tcl < /dev/null
 	@test -s $@
-	@test -s build/layout/tripler_core_wiring.txt
 	python3 layout/extblock.py $@
 
 # LVS schematic: the core over its leaves, without the wire-load estimates
@@ -41,15 +39,13 @@ build/tripler_core_lvs.spice: spice/tripler_core.spice $(CORE_LEAVES:%=build/xsc
 	{ echo '* tripler_core for LVS'; sed '/ cparasitic /d' $(CORE_LEAVES:%=build/xschem/%.spice); \
 	  sed 1d spice/tripler_core.spice; } > $@
 
-# the netlist that the whole-IP benches simulate: signoff's extraction of the core with the
-# parallel fingers of each device joined and the layout's own wiring resistance lumped in;
-# signoff extract refuses a layout that does not match
+# the netlist that the whole-IP benches simulate: signoff's extraction of the core with
+# the parallel fingers of each device joined; it refuses a layout that does not match
 extracted: build/layout/tripler_core_sim.spice
 
-build/layout/tripler_core_sim.spice: build/layout/tripler_core.gds build/tripler_core_lvs.spice layout/merge_fingers.py layout/lump_wiring.py
+build/layout/tripler_core_sim.spice: build/layout/tripler_core.gds build/tripler_core_lvs.spice layout/merge_fingers.py
 	signoff extract signoff/tripler_core.toml tripler_core
-	python3 layout/merge_fingers.py build/extracted/tripler_core.spice build/layout/tripler_core_merged.spice
-	python3 layout/lump_wiring.py build/layout/tripler_core_merged.spice build/layout/tripler_core_wiring.txt $@
+	python3 layout/merge_fingers.py build/extracted/tripler_core.spice $@
 
 # wiring capacitance of the extracted core, each p net beside its n twin
 wiring: extracted

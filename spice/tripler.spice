@@ -32,13 +32,11 @@ xlgn cnl gnl coil l=531p
 * notch coil: zero at 20 GHz with the 1.6 pF legs and the two x leads in series
 xlp yp yn coil l=59p
 
-* tank coils: 61.5 pH with their coupled leads (9.4 less 1.9 pH); the drawn core's wiring carries about
-* 28 fF a side, and slow's code 0 then free-runs near 61 GHz, so its locked band covers the inputs
-xltp vdd tpc coil l=54p
-xltn vdd tnc coil l=54p
+* tank coils: 74.9 pH with their coupled leads (9.4 less 1.9 pH), the drawn core's wiring included
+xltp vdd tpc coil l=67.4p
+xltn vdd tnc coil l=67.4p
 
-* buffer loads: tuned near 62 GHz with 50 fF a side, so that slow's gain holds at 61.5 GHz and fast's
-* base-collector junction stays under 0.5 V
-xlbp vdd outp coil l=114p
-xlbn vdd outn coil l=114p
+* buffer loads: 60 GHz with 50 fF a side
+xlbp vdd outp coil l=122p
+xlbn vdd outn coil l=122p
 .ends tripler

@@ -6,7 +6,7 @@ S {}
 E {}
 T {nx=1, the smallest hbt, so the tank sees the least capacitance} 40 -20 0 0 0.2 0.2 {}
 T {nx=1, matched to q7} 640 -20 0 0 0.2 0.2 {}
-T {18 unit fingers of the vb_buf mirror, about 0.9 ma: above 300 mvpp out at slow with the drawn core, base-collector forward under 0.5 v at fast} 340 150 0 0 0.2 0.2 {}
+T {14 unit fingers of the vb_buf mirror, about 0.7 ma: above 300 mvpp out at slow, base-collector forward under 0.5 v at fast} 340 150 0 0 0.2 0.2 {}
 T {3f wire estimate} -190 -240 0 0 0.2 0.2 {}
 T {3f wire estimate} -30 -240 0 0 0.2 0.2 {}
 T {3f wire estimate} 130 -240 0 0 0.2 0.2 {}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 620 -30 0 1 {name=p11 lab=outn}
 C {lab_pin.sym} 580 0 0 0 {name=p12 lab=tn}
 C {lab_pin.sym} 620 30 0 1 {name=p13 lab=tail}
 C {lab_pin.sym} 620 0 0 1 {name=p14 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 160 0 0 {name=M9 l=0.5u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 160 0 0 {name=M9 l=0.5u w=70u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 130 0 1 {name=p15 lab=tail}
 C {lab_pin.sym} 280 160 0 0 {name=p16 lab=vb_buf}
 C {lab_pin.sym} 320 190 0 1 {name=p17 lab=vss}
