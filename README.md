@@ -115,42 +115,22 @@ The clean-clone run of `.ci/run` on this version (commit fa2f634) took 23.5 minu
 
 ## Layout
 
-layout/tripler_core.tcl draws tripler_core as one cell in one short Magic script, with the kit's device generators and the kit's npn13G2 cell and no router. The device sizes sit in one array at its top (the bias keeps its own table in proc bias, which follows build/xschem/tripler_bias.spice and must be redrawn when that netlist changes). Magic writes rppd without EXTBlock, so layout/extblock.py adds it to the GDS.
+layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic device generators and the kit's npn13G2 cell. The generator and cascode pairs are each split into two halves on a common centroid (A B B A) about the core's vertical axis, and the oscillator pair, its tail and the trim switches, capacitors and resistors are mirrored about the same axis. The cascode is drawn with its gate row underneath, so that only the tank lies above its drains. Each HBT sits over its own side's cascode drains, and Metal4 risers drop from its collector and base onto the drain bars. The two tank nodes cross the axis on Metal5 bridges of their own, tp just over the drain bars and tn near the HBT bases, and the trim capacitors' top plates are strapped on TopMetal1 to the collector risers. Between the generator and the cascode six Metal3 tracks carry xp, gp, the two cascode gates, gn and xn. The order reads the same from either end with p and n swapped, and the x and cascode gate tracks span mirror images of their twins, so each x node sees the same neighbours. xn runs straight from the generator drains to the cascode sources. The bias sits under the input capacitors as a PMOS row and a mirrored NMOS row around a channel with one Metal4 track a net. Its device table follows build/xschem/tripler_bias.spice and must be redrawn when that netlist changes. Magic writes rppd without EXTBlock, so layout/extblock.py adds it to the GDS.
 
-From the bottom up: the bias, centred on the axis as a PMOS row and a mirrored NMOS row around a channel with one Metal4 track a net; the input capacitors; the generator pair; a channel of six Metal3 tracks (xp, gp, the two cascode gates, gn, xn, reading the same from either end with p and n swapped); the cascode pair with its gate row underneath; two TopMetal1 tank crossbars; the HBT pair with the trim capacitors, their switches and holding resistors beside it; the oscillator tail; and a vdd bar along the top. The ports follow the floorplan around the core, in spice/tripler_core.spice's order: tp and tn are 2 um TopMetal2 pins on the top edge, 9.2 um either side of the axis (the tank coils sit above), vdd a 6 um TopMetal2 pin on the axis between them (the coils' centre tap) and vb_buf a Metal5 pin at the top left; xp and xn are TopMetal2 pins on the left and right edges at one height (the notch legs), cp and gp on the left edge and cn and gn on the right (the gate coils); inp and inn are mirrored TopMetal2 pins and vss a 40 um Metal2 pin on the bottom edge; ibias, en, trim1 and trim0 leave on Metal3 and Metal4 on the left edge.
+`signoff run signoff/tripler_core.toml` checks the drawn core alone: the kit's DRC deck, LVS against the leaf netlists without the cparasitic wire-load estimates, and the tank_current row on the extracted netlist at the four corners. Its planted fault (tests/faults/hbt_base_own_side.patch) draws each HBT's base to its own collector's tank node and is caught by LVS. doc/plots/layout_plot.py writes doc/plots/tripler_core_layout.png.
 
-The generator and cascode pairs are each split into two halves on a common centroid (A B B A), so each of their nets is its own mirror image; the cascode's outer halves drive tp and its inner halves tn, and its halves stand 2 um apart to keep the two tank nets' drains apart. Everything from the cascode drains up is drawn by one loop over s = -1 (p, left) and s = 1 (n, right). Each HBT is turned so that its collector faces outwards and its base faces the axis, and its pads are offsets in the cell's own frame, which the placement mirrors. tp and tn cross the axis on two TopMetal1 crossbars of one shape, mirror images of each other: each reaches from its own TopMetal2 strap across the axis as far as the other side's outer cascode riser, so neither runs under the other net's strap. Because of A B B A, tn's crossbar is the nearer one to the cascode drains and the two tank nets differ by about 1.4 fF (table).
-
-Every RF and DC path runs on via arrays and straps. An HBT's emitter leaves through the cell's own eight Via1 cuts onto Metal2 and Metal3 with a Via2 array straight up to the tail's drain bar. Its collector and base Metal1 is widened inside the cell's ring under a 4 x 3 Via1 array, with Via2 to TopVia1 arrays on 3 um pads that keep 0.68 um from the emitter lead; the collector lands on its side's tank plate (a TopMetal1 bar along the trim capacitors' top plates) and the base drops on Metal5 to the other side's crossbar. Each cascode half's drains rise through Via3 and Via4 arrays over its drain bar and a Metal5 riser to its crossbar. Every MOS strip carries Via1 and Via2 over its drain or source half, so a strip's drain and source Metal2 never run side by side. The x nodes run on 1.6 um Metal4 stubs with Via3 arrays over the whole bar of each half, the trim switches gather their drains under one Metal2 pad with Via2 to Via4 arrays up to the capacitor's bottom plate, and the tail's sources go up through Via3 and Via4 arrays over its whole source bar into a Metal4 vss bar. That bar joins two inner vss trunks beside the trim resistors and two outer trunks outside the bias, each Metal1 and Metal2 with Via1 arrays all along, down to a Metal1 and Metal2 bar under the bias that holds the vss pin. The bias's own ground is taken beside the tail: its vss track rises on a line of its own to the Metal5 over the tail's source bar, so the tail current's drop along the trunks stays out of vb_osc's reference. Contacted substrate rings run round the cascode and, open at the top where the tail's gate ends come too close for p+, round the HBT pair; the trim switches' sources leave on Metal1 to a tie row, so ties stand between the generator, the cascode and the tank.
-
-The extraction stays capacitance only. Instead, the script writes build/layout/tripler_core_wiring.txt: each path's series resistance from the device terminal to its hub, worked out from the cuts of its own via arrays and the squares of its own straps with the kit's ITF values (9 ohm a Via1 to Via4 cut, 2.2 a TopVia1 cut, 1.1 a TopVia2 cut; 0.110, 0.088, 0.018 and 0.011 ohm a square on Metal1, Metal2 to Metal5, TopMetal1 and TopMetal2). The cuts of each array are counted by Magic's own cut generator (`cif see`), the generators' Via1 cuts strip by strip; two halves of a device count in parallel, and a shared piece once. layout/lump_wiring.py puts each path's resistance in front of its device pin. Magic extracts the generator, the tail and the trim switches with drain and source the other way round from the schematics, so those rows name the pin as extracted. `make layout` prints each path against its budget and its DC capacity by the tech LEF's current limits, and writes build/layout/tripler_core_cuts.txt, which layout/check_cuts.py (run with $PYTHON_EXE) compares with the GDS: all 333 arrays, 7493 cuts, agree.
-
-| path | ohms | budget | LEF capacity against DC |
-|---|---|---|---|
-| emitter_p, emitter_n (to the tail's drain) | 1.612, 1.612 | 2 (the cell's own eight Via1 cuts are 1.125 of it) | 3.1 mA for 0.8 mA |
-| base_p, base_n (to the other tank node) | 2.682, 2.306 | 3 | |
-| collector_p, collector_n | 2.169, 2.169 | 3 | 4.8 mA for 0.81 mA |
-| drain_p, drain_n (cascode, both halves) | 1.831, 1.729 | 2 | 9.6 mA for 0.81 mA |
-| trim0_top, trim1_top, each side | 0.321, 0.285 | 1 | |
-| trim0_bot, trim1_bot, each side | 2.391, 1.828 | 3 | |
-| tail_source (to the vss bar over the tail) | 0.453 | 2 | 24 mA for 1.6 mA |
-| xdrain_p, xdrain_n (generator) | 1.146, 0.601 | 3 | 2.9 and 6.4 mA for 0.81 mA |
-| xsource_p, xsource_n (cascode) | 1.935, 1.039 | 3 | 2.9 and 6.4 mA for 0.81 mA |
-
-`signoff run signoff/tripler_core.toml` checks the drawn core alone: the kit's DRC deck, LVS against the leaf netlists without the cparasitic wire-load estimates, and the tank_current row on the extracted netlist at the four corners. Its planted fault (tests/faults/hbt_base_own_side.patch) drops each HBT's base onto its own side's crossbar, wiring it to its own collector's tank node, and is caught by LVS. doc/plots/layout_plot.py writes doc/plots/tripler_core_layout.png.
-
-`make wiring` extracts the core and prints the wiring capacitance from layout/wiring_report.py, each p net beside its n twin. The low-resistance wiring costs capacitance: on tp it adds about 15.5 fF (the cascode's drain stacks and risers, the crossbars, the HBT pads and the tank plate and strap) and between tp and tn about 3.8 fF, and at typical the free-running frequency falls from 62.89 GHz on the previous layout to 56.66 GHz (268.9 mV of tank amplitude against 264.9 mV), below the freerun_frequency row's 57 GHz; with the wiring table lumped in by layout/lump_wiring.py, 56.63 GHz and 263.5 mV. The tank (trim capacitors or coils) has to be retuned for the drawn core, and the Results above predate this layout. The x nodes carry about 20 fF more than before, mostly to vss.
+`make wiring` extracts the core and prints the wiring capacitance from layout/wiring_report.py, each p net beside its n twin. Most of what remains is the device generators' own metal, which no routing removes. The finger strips of the two cascode halves put about 6.6 fF between each tank node and its x node, and the generator's strips and the cascode gate capacitor's bottom plate put about 23 fF between each x node and vss.
 
 | figure | value |
 |---|---|
-| size | 120.0 um x 119.3 um |
+| size | 107.65 um x 106.27 um |
 | DRC (kit's KLayout deck) | no violation |
 | LVS | 74 devices and 17 ports match |
-| wiring capacitance, all nets | 693.4 fF |
-| wiring capacitance on tp and tn | 28.45 fF and 27.08 fF |
-| wiring capacitance between tp and tn | 4.60 fF |
-| wiring capacitance on xp and xn | 62.47 fF and 60.89 fF |
-| dc current into tp and tn, en high, no input | 1.013 mA (slow_cold) to 1.535 mA (fast), limit 0.6 to 1.6 mA |
+| wiring capacitance, all nets | 557.6 fF |
+| wiring capacitance on tp and tn | 12.97 fF and 12.49 fF |
+| wiring capacitance between tp and tn | 0.81 fF |
+| wiring capacitance on xp and xn | 41.21 fF and 40.42 fF |
+| dc current into tp and tn, en high, no input | 1.071 mA (slow_cold) to 1.622 mA (fast), limit 0.6 to 1.6 mA (open at fast) |
 
 ## Control logic
 
