@@ -196,11 +196,13 @@ lead, and the drawn paths inside the core carry resistance that Magic's
 capacitance-only extraction does not see. Both are part of the tank.
 
 The floorplan puts the tank coils above the core, with tp and tn on TopMetal2 at
-the top edge near the axis and vdd beside them for the coils' centre tap. The
-buffer sits beside the coils. The notch's legs sit at the x ports, and the gate
-coils at the side edges. spice/tripler.spice gives every lead as a straight
-TopMetal2 strip (models/lead.spice, a pi section), with its length and width
-beside it:
+the top edge, 19.2 um apart, and vdd between them for the coils' centre tap. The
+buffer sits beside the coils, the notch's legs at the x ports and the gate coils
+at the side edges. spice/tripler.spice gives every lead as a straight TopMetal2
+strip (models/lead.spice), with its length and width beside it. The tank and
+buffer leads leave the core side by side and carry opposite currents, so each
+pair is coupled by its mutual inductance (Grover's formula for two parallel
+strips).
 
 .. list-table:: leads (estimates, TopMetal2 3 um thick, 11.5 um over the substrate)
    :header-rows: 1
@@ -208,132 +210,134 @@ beside it:
    * - lead
      - length and width (um)
      - inductance (pH)
+     - mutual (pH)
      - resistance at 60 GHz (ohm)
      - capacitance (fF)
    * - core to tank coil, each side
      - 20 by 4
      - 9.4
-     - 0.13
-     - 1.8
+     - 1.9
+     - 0.14
+     - 1.4
    * - core to buffer base, each side
      - 15 by 2
      - 7.2
-     - 0.19
-     - 1.2
+     - 1.1
+     - 0.16
+     - 0.8
    * - x port to notch leg, each side
      - 10 by 4
      - 3.6
-     - 0.06
-     - 0.9
+     -
+     - 0.07
+     - 0.7
    * - core to gate coil, each end
      - 20 by 4
      - 9.4
-     - 0.13
-     - 1.8
+     -
+     - 0.14
+     - 1.4
 
 Each coil is drawn with its leads in mind, so its own value is the total less
-its leads: the tank coils 65.5 pH (75 pH with the lead), the gate coils 531 pH
-and the notch coil 59 pH. The tank coils fell by another 2 pH because the
-leads' capacitance and the wiring resistance below lowered every code by about
-0.8 GHz at slow.
+its leads: the tank coils 67.4 pH (74.9 pH with the coupled lead), the gate
+coils 531 pH and the notch coil 59 pH. The tank's total fell from 77 pH because
+the leads' capacitance lowered every code by about 0.8 GHz at slow.
 
-Every RF path of the core gets a series resistance budget, taken against what
-the path does to the oscillator:
+Every RF path of the core gets a series resistance budget. Its cost is weighed
+against slow's start margin, not against the tank's loss: at slow, code 0 and
+1.15 mA, the pair gives about -3.4 mS at 60 GHz against about 2.9 mS of tank
+loss, so the whole wiring may spend about 0.2 mS.
 
-.. list-table:: resistance budget, each path single-ended
+.. list-table:: resistance budget, each path single-ended, at typical via resistance
    :header-rows: 1
 
    * - path
      - budget (ohm)
-     - what it costs
+     - what it costs at slow
    * - HBT emitter to the tail's drain
      - 2
-     - degeneration, gm/(1 + gm·RE): 4% of the 22 mS at 0.575 mA
+     - degeneration, gm/(1 + gm·RE): 4% of the pair's conductance
    * - HBT base to the other tank node
      - 3
-     - adds to the device's own base resistance, which already halves the
-       pair's conductance at 60 GHz at slow
+     - adds to the device's own base resistance: about 0.08 mS
    * - HBT collector to its tank node
      - 3
-     - R·(wC)^2 with the collector's 8 fF: 0.03 mS against 2.9 mS of tank loss
+     - R·(wC)^2 with the collector's 8 fF: 0.03 mS
    * - cascode drains to the tank node
-     - 2
-     - the same, with about 25 fF of drain capacitance: 0.3 mS
+     - 1
+     - the same with about 25 fF of drain capacitance: 0.09 mS differential
    * - trim capacitor, top plate to the tank
      - 1
-     - in series with the capacitor at code 3 and with the switch
+     - in series with the capacitor and its switch
    * - trim capacitor, bottom plate to its switch
      - 3
-     - adds to the switch's on-resistance of about 30 ohm (10%)
+     - adds 10% to the switch's on-resistance of about 30 ohm
    * - tail source to vss
      - 2
-     - the tail is saturated at 0.1 V, so a 2 mV drop at 1 mA is harmless
+     - none while the tail stays saturated
    * - generator drains and cascode sources to the x node
      - 3
-     - the x node is a 25 ohm point for the third harmonic (the note on the
-       x node loss), so 3 ohm loses about 10% of Iinj
+     - about 10% of the injected current, the x node being a low-impedance point
 
-The kit's tech LEF allows 0.4 mA of average current a cut on Via1 to Via4 and
-1 mA/um on Metal1. Each emitter carries 0.575 mA (0.8 mA at fast), each tank
-node up to 0.81 mA and the core's vss return about 8 mA, so the emitter and
-collector paths need at least two cuts a level, the tail at least four and the
-vss return at least 8 um of Metal1 or its equivalent in upper metal. The budget
-asks for far more cuts than that: at 9 ohm a cut, 2 ohm takes five cuts a level.
+A path that climbs from Metal1 to TopMetal2 crosses six via levels, 39.3 ohm for
+a single cut of each at typical (9 ohm for Via1 to Via4, 2.2 and 1.1 ohm for the
+TopVias). The kit's maximum values are 20, 4 and 2.2 ohm, 86.4 ohm a cut. So a
+2 ohm path up to TopMetal2 needs about 20 cuts a level at typical and 44 at the
+maximum. The layout script counts every level of every path.
+
+The kit quotes its current limits for 11 years at 105 C, and the IP runs to
+125 C. Black's law with an activation energy of 0.7 to 0.9 eV halves them there:
+about 0.2 mA a cut on Via1 to Via4 and 0.5 mA/um on Metal1. Each tank node
+carries the cascode's 2.2 mA under drive as well as half the tail, so its path
+needs at least 14 cuts a level, each emitter (0.8 mA at fast) at least 4, the
+tail at least 8 and the vss return at least 16 um of Metal1 or its equivalent.
+
 The layout script writes each path's resistance from its own drawn cuts and
-squares with the kit's ITF values, and the whole-IP benches lump that table into
-the extracted netlist, so every extracted figure carries it.
-
-With the leads and a wiring of 4, 4 and 3 ohm in each collector, base and emitter
-(a well-drawn case, lumped into the present extraction in scratch),
-slow's code 0 free-runs at 60.85 GHz, starts 4.50 ns after enable and locks all
-five inputs from 19.25 to 20.75 GHz, with 328 mVpp at 20.5 GHz (lock bench at
-slow, scratch). Fast takes code 3 at 61.29 GHz and locks 19.25 to 20.5 GHz but
-not 20.75 GHz, with 754 to 1164 mVpp and a base-collector forward voltage of
-0.476 V. Fast at 125 C takes code 2 at 61.69 GHz and locks 19.5 to 20.5 GHz but
-neither 19.25 nor 20.75 GHz.
+squares with the kit's ITF values into a table, and layout/lump_wiring.py puts
+that table into the extracted netlist, each path as a resistor between the
+device's pin and its hub. The maximum via values are checked by one run at slow
+with the table scaled to them.
 
 The whole range
 ---------------
 
 The rows of this version ask the chosen code to lock 19.25 to 20.75 GHz of input
 (57.75 to 62.25 GHz of output) at every corner and at fast and 125 C, so that
-the band holds with a quarter of a gigahertz to spare. One code covers that when
+the band holds with a quarter of a gigahertz to spare. The lock bench ranks the
+codes against 62.5 GHz because the locked band's centre sits 2 to 2.5 GHz below
+the free-running frequency, so the worst distance of the centre from 60 GHz is
+S/2 plus up to 0.5 GHz. One code covers the rows' band when
 
 .. math::
 
-   f_L \ge 2.25\ \text{GHz} + S/2 + 0.3\ \text{GHz}
+   f_L \ge 2.25\ \text{GHz} + S/2 + 0.5\ \text{GHz}
 
-for the largest step S of the design. The steps are 1.9 to 3.1 GHz, so fL must
-reach 3.5 to 4.1 GHz at every condition, a lock range of 7 to 8.2 GHz.
+with S the largest step, 3.1 GHz, so fL must reach 4.3 GHz at every condition, a
+lock range of 8.6 GHz.
 
-.. list-table:: conditions (lock bench with the leads and 4, 4 and 3 ohm of wiring, scratch)
+.. list-table:: conditions (lock bench with the leads, scratch runs on the last version's drawn core with 4, 4 and 3 ohm lumped into each collector, base and emitter)
    :header-rows: 1
 
    * - condition
      - code, free-running (GHz)
      - inputs locked (GHz)
      - lowest swing (mVpp)
-     - what sets the band
+   * - typical (tt, 1.20 V, 27 C)
+     - 1, 62.62
+     - 19.5 to 20.75
+     - 743
    * - slow (ss, wcs, 1.08 V, 125 C)
      - 0, 60.85
      - 19.25 to 20.75
      - 328
-     - weak oscillator, small amplitude, so K is large; only code 0 starts
    * - fast (ff, bcs, 1.32 V, -40 C)
      - 3, 61.29
      - 19.25 to 20.5
      - 754
-     - strong oscillator, tank swing about 1 Vpp, so K is small
    * - fast at 125 C
      - 2, 61.69
      - 19.5 to 20.5
      - 617
-     - as fast, with the codes 1.6 to 1.9 GHz lower
-   * - ff, wcs passives, 1.20 V, 125 C (last version)
-     - none holds
-     - 19.5 and 20.0 at code 2
-     - 
-     - codes fall between the inputs and the band is narrower than a step
 
 The lock range follows the tank amplitude. With the oscillator current-limited,
 A = Iosc·Rp, and for small K
@@ -343,18 +347,17 @@ A = Iosc·Rp, and for small K
    f_L = \frac{f_0\,\omega_0 L\, I_{inj}}{2A}
 
 so at a fixed injected current the band is widest where the oscillator is
-weakest. Slow, whose oscillator barely starts, already locks 18.2 to 20.85 GHz
-of input at code 0 (scratch lock runs of the last version), a half-range of about
-4 GHz. Fast, whose tank swings three times as far, has about half of that.
+weakest. Slow, whose oscillator barely starts, locks 18.2 to 20.85 GHz of input
+at code 0 (scratch lock runs of the last version), a half-range of about 4 GHz.
+Fast, whose tank swings about three times as far, has about half of that.
 
-The levers, weighed against the four conditions:
+The levers, weighed against the conditions:
 
 - K through more injected current. The generator gives 0.38 to 0.44 mA of third
-  harmonic a side at its drains and about 60% reaches the tank (inject bench).
-  Even all of it would give K of 0.42 to 0.46 at today's tail. The input power
-  is fixed at 0 dBm, and the gate coils' Q of 3 limits the gate swing, so a
-  stronger generator means wider devices and more x node capacitance, which
-  loses the extra current again (the note on the x node loss). Not taken.
+  harmonic a side at its drains, which would give K of 0.52 to 0.60 at a 1.15 mA
+  tail if all of it reached the tank. About 60% does, so K is 0.31 to 0.36. The
+  x node's loss is therefore the strongest lever on K, and every femtofarad of
+  wiring on the x nodes costs injection.
 - K through less oscillator current. At slow the pair gives -3.52 mS at 1.2 mA
   and -4.39 mS at 1.8 mA against about 2.9 mS of tank loss at code 0 (the note on
   the start at slow), so a second code that starts at slow with margin asks for a
@@ -364,36 +367,52 @@ The levers, weighed against the four conditions:
   it needs and fast only what holds the same amplitude gives every condition
   slow's band. An amplitude loop (a rectifier on the tank against a reference,
   driving vb_osc, with the tail at its largest until the oscillator has grown)
-  does this. It also lowers fast's base-collector forward voltage, its dc tank
-  current and its power, and it lets the start at slow take a larger tail.
-- The trim step and the spread of each code. The spread of one code over the
-  corners is about 8 GHz (every capacitor moves while the coils do not), so two
-  bits need S of about 2.7 GHz. A smaller step would need a third bit, which the
-  specification does not give.
-- A buffer with more gain, so that the tank can swing less. Slow's swing row
-  (300 mVpp) has 9% of margin at 20.5 GHz and the buffer is already limiting at
-  fast, where its base-collector junction sits at 0.476 V against 0.5 V. More
-  gain at fast is not available without a lower base bias.
+  does this, and lowers fast's base-collector voltage, dc tank current and power.
+  Its set point must sit within about 3% of slow's amplitude to give both slow's
+  band and the 300 mVpp swing row, while a reference of bench current and rppd
+  spreads by about 10%. The reference must therefore be ratiometric to the
+  detector (the same devices and resistor type), and the loop must settle with a
+  time constant of 0.7 ns or less, because at the band's edge a 7% change of
+  amplitude moves the phase by 10 degrees.
+- The trim step and the spread of each code. One code spreads by about 8 GHz
+  over the corners, so two bits need S of about 2.7 GHz. A smaller step would
+  need a third bit, which the specification does not give.
+- A buffer with more gain, so that the tank can swing less. The buffer limits at
+  fast, where its base-collector junction sits near 0.48 V against 0.5 V, and its
+  load's resonance moves with the corner, below the band at slow and above it at
+  fast (the note on the wiring capacitance).
 
 Plan for this version
 ---------------------
 
-This version takes the parts that every later step needs and leaves the
-amplitude loop as the next architecture step:
+This version takes the parts that every later step needs:
 
 - the leads above in every whole-IP run, with the coils re-centred;
-- the core redrawn to the resistance budget, with the table lumped into every
-  whole-IP run and CI failing a layout whose wiring kills the oscillator;
 - the lock bench runs 19.25 and 20.75 GHz at the chosen code, counts the codes
-  that start, and judges the output envelope and vb_hg over the judged window;
+  that start, judges settling against a final value that has itself come to
+  rest, and gives the output envelope's and vb_hg's movement over the judged
+  window;
 - the benches that judge lock without a free-running run prove that the
   oscillator runs on its own once the input is cut (the note on the forced
-  tank).
+  tank);
+- the lumping of a layout's wiring table into the extracted netlist.
 
-The rows that no design of this architecture meets with a fixed tail stand on
-the pending list with their figures until the amplitude loop is built and
-reviewed: the 20.75 GHz input at fast and both band edges at fast and 125 C,
-the two codes that start at slow, and the crossing of ff transistors with wcs
-passives at 125 C. The settled window stands there too at slow, where the HBTs'
-self-heating (time constant about 4.8 ns, about 6 K at the pair) and the bias
-loop's settling (vb_hg still moves 8 mV/ns at 7 ns) outlast the run.
+A redraw of the core to the resistance budget was built and reverted. It met
+every path's budget (1.6 to 2.7 ohm) and its DRC and LVS, but added 15 fF to each
+tank node and 21 fF to each x node. K fell from 0.33 to 0.28 at typical (fit
+bench), and with the coils and the buffer retuned no code locked 19.5 GHz at
+typical (the note on the wiring capacitance). The drawn core stays the last
+version's, whose single-cut paths the whole-IP runs do not see, and this stands
+on the pending list.
+
+The next layout draws each side's cascode beside its own HBT, mirrored about the
+axis, so that only the cross-coupling crosses it, with the tank hub at the HBT
+collectors and the x ports where one notch coil reaches both. The amplitude
+loop is the next architecture step. Until both are built the pending list holds
+the rows that a fixed tail does not meet: the band's edges at fast and at fast
+and 125 C, the two codes that start at slow, and the crossing of ff transistors
+with wcs passives at 125 C. The settled window stands there too where vb_hg
+still moves at the end of the run. That drift is the bias loop's (the note on
+bias settling): the HBTs' self-heating, about 6 K with a 4.8 ns time constant,
+moves the free-running frequency by well under a degree of phase over the
+judged window.

@@ -6,7 +6,8 @@ specification and the plan, a second review of the plan added cases S1 to S3, an
 the corner plan (see the corner plan) was reviewed the same way, which added C1 to C5.
 W1 to W11 came from a review of the drawn version against the whole of the
 specified ranges, read from the netlists, the benches, the layout and runs of
-the project's own decks.
+the project's own decks. D1 to D9 came from the review of the corner plan's
+sections on the leads, the wiring and the whole range, and X1 from building it.
 Each finding below gives the failing case, its severity, the fix taken into the
 plan or the design, and the test or run that covers it. Results are from the
 clean-clone run of .ci/run on this version, the whole IP on the extracted core
@@ -248,6 +249,171 @@ Findings
        pytest: a sustained sine passes, a 0.05 ns ring-down and a 1.2 ns decay
        fail, short, empty or garbled waveforms raise, and the verdict does not
        depend on the tank's sign or the order of the window and band
+   * - W1
+     - at ff transistors with wcs passives, 1.20 V and 125 C no code holds the
+       band: the codes free-run at 65.6, 63.4, 60.3 and 58.4 GHz and the best,
+       code 2, misses 20.5 GHz
+     - blocks the specification
+     - the corner plan's whole-range section: the band needs fL of 4.3 GHz at
+       every condition, which a fixed tail does not give; an amplitude loop is
+       the next architecture step
+     - not run on this version (make crossings was not run); pending
+       crossing_band_hot
+   * - W2
+     - at slow only code 0 starts, so a die trimmed at -40 C on code 1 loses
+       its oscillator at 125 C
+     - costs margin
+     - row codes_started (at least two codes start) at every corner; the
+       amplitude loop would let slow take a larger tail
+     - lock bench: codes_started printed at every corner; 1 at slow (pending
+       codes_started)
+   * - W3
+     - at slow the lock runs end before the circuit settles, and settle_ns took
+       the run's last 50 ps as the final value
+     - costs margin
+     - settling is judged against a final value that moves less than 0.2% of
+       itself a ns over the last 1 ns (tripler.settling), and rows
+       lock_window_envelope (output envelope at most 1 %/ns) and
+       lock_window_bias (vb_hg at most 3 mV/ns in either of the last two 1 ns
+       windows) judge the lock window
+     - pytest tests/test_settling.py (an exponential, a ramp still moving at 7
+       mV/ns, both signs); lock bench at every corner in the signoff run of
+       this version
+   * - W5
+     - the band moves up and narrows as the drive falls: at -3 dBm the
+       transistors lock 20.20 to 20.80 GHz
+     - costs margin
+     - none in this version; the amplitude loop and a larger K are the levers
+       (corner plan)
+     - not run on this version (make band-power); pending model_power keeps the
+       last version's figures
+   * - W6
+     - the drawn paths put about 38 ohm in each HBT collector and base lead and
+       31 ohm in each emitter lead, which the capacitance-only extraction does
+       not see and which stops the oscillator at typical code 1
+     - blocks the specification
+     - resistance budget in the corner plan; a layout script that writes each
+       path's resistance from its own cuts and squares; layout/lump_wiring.py
+       lumps that table into the extracted netlist. A redraw met every budget
+       (1.6 to 2.7 ohm) but added 15 fF to each tank node and was reverted
+     - pytest tests/test_lump_wiring.py; the redraw's runs in the note on the
+       wiring capacitance; this version's figures still omit the wiring
+       resistance (pending wiring_resistance)
+   * - W7
+     - single via cuts and 0.4 um Metal1 carry the emitter, tank and vss
+       currents against the LEF's 0.4 mA a cut and 1 mA/um
+     - costs margin
+     - the redraw sized every path by the LEF with at least 3.6 times margin;
+       at 125 C the limits halve and the tank paths carry the cascode's 2.2 mA
+       as well (D6)
+     - the redraw's layout log (reverted); open with W6
+   * - W8
+     - the p and n halves are balanced by hand: different bridge shapes for tp
+       and tn, copied HBT offsets, extracted tp 12.97 against tn 12.48 fF
+     - costs margin
+     - the redraw drew everything from the cascode drains up by one loop over
+       both sides with mirrored offsets (reverted with W6)
+     - open; make wiring prints each p net beside its n twin
+   * - W9
+     - no contacted substrate rings around the HBT pair, the cascode or the
+       bias, and no ties between the generator and the tank
+     - costs margin
+     - the redraw added rings around the HBT pair and the cascode (reverted
+       with W6)
+     - open; substrate ties are a layout rule and change nothing in the
+       extracted netlist
+   * - W11
+     - the core's ports are small stubs inside the core and the coils and notch
+       join them with no lead; 10 pH on a 77 pH tank coil moves every code by
+       about -3.6 GHz
+     - blocks the specification
+     - every lead is a TopMetal2 strip in spice/tripler.spice with its
+       inductance, resistance and capacitance beside it, the tank and buffer
+       pairs coupled, and each coil's own value is its total less its lead
+     - every whole-IP run of this version carries the leads (lock, freerun,
+       cosim, fit, model and mismatch benches); the ports at the edges came
+       with the redraw and were reverted with it
+   * - D1
+     - the resistance budget was weighed against the tank's 2.9 mS loss, while
+       slow's start margin is only about 0.3 mS, so budgeted wiring could push
+       slow's start past 5 ns
+     - blocks the specification
+     - the budget table weighs each path in mS against slow's start margin, and
+       the cascode drains get 1 ohm
+     - the redraw with its table lumped in started slow 4.58 ns after enable
+       (note on the wiring capacitance); open with W6
+   * - D2
+     - five cuts a level give 1.8 ohm only for one via level; a path to
+       TopMetal2 crosses six, and the kit's maximum via values are more than
+       twice the typical
+     - blocks the specification
+     - the plan counts every level (about 20 cuts a level at typical for 2 ohm
+       to TopMetal2) and asks for one run at slow with the table at the maximum
+       values
+     - not run: the redraw was reverted before that run
+   * - D3
+     - tp's and tn's leads run side by side with opposite currents; their
+       mutual inductance lowers the tank's inductance by 2 to 4 pH and lifts
+       every code by 1.0 to 1.6 GHz
+     - blocks the specification
+     - tank and buffer leads are coupled pairs (k 0.21 and 0.15 for leads 19.2
+       um apart), lead capacitance and skin factor mended, and the coils re-
+       centred on the coupled value
+     - lock bench at every corner in the signoff run of this version
+   * - D4
+     - an amplitude loop's set point must lie within about 3% of slow's
+       amplitude for both slow's band and the swing row, while a bench-current
+       and rppd reference spreads by about 10%
+     - blocks the specification
+     - the plan asks for a reference ratiometric to the detector
+     - not built in this version
+   * - D5
+     - the model's f0 must be the driven band's centre, not the free-running
+       frequency, which lies 2 to 2.5 GHz above it
+     - blocks the specification
+     - the fit already moves each code's free-running frequency by the tank's
+       peak shift under drive
+     - row model_edges in the signoff run of this version
+   * - D6
+     - the LEF's current limits hold at 105 C, not 125 C, and each tank node
+       carries the cascode's 2.2 mA under drive as well as half the tail
+     - costs margin
+     - the plan halves the limits at 125 C and counts the cascode current (at
+       least 14 cuts a level on the tank paths)
+     - open for the next layout; the reverted redraw checked the limits at 105
+       C without the cascode current
+   * - D7
+     - the plan gave no settling target for the amplitude loop or vb_hg, and
+       blamed self-heating for the unsettled window, which moves the phase by
+       under a degree
+     - costs margin
+     - the plan asks for a loop time constant of 0.7 ns or less, and the
+       pending reason names the bias loop
+     - rows lock_window_envelope and lock_window_bias in the signoff run of
+       this version
+   * - D8
+     - the plan dismissed more injection with K of 0.42 to 0.46, while all of
+       the generator's current would give 0.52 to 0.60
+     - costs margin
+     - figures mended; the x node's loss is named the strongest lever on K
+     - fit bench K (0.330 at typical in the last version)
+   * - D9
+     - ranking the codes against 62.5 GHz with a 2 to 2.5 GHz offset leaves the
+       band centre up to S/2 + 0.5 GHz from 60 GHz, more than the 0.3 GHz
+       margin, and the plan quoted a range of fL where one value is needed
+     - cosmetic
+     - one requirement, fL of at least 4.3 GHz for S of 3.1 GHz
+     - the corner plan's whole-range section
+   * - X1
+     - the redraw to the resistance budget added 15 fF to each tank node and 21
+       fF to each x node, and put xp and xn at opposite side edges where one
+       notch coil cannot reach both
+     - blocks the specification
+     - reverted; the next layout mirrors each side's cascode beside its HBT so
+       that only the cross-coupling crosses the axis, and places the x ports
+       together
+     - note on the wiring capacitance: typical locked no code over the band
+       with the redraw, K 0.283 against 0.330 (fit bench, scratch)
 
 CI time
 -------
