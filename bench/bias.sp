@@ -1,5 +1,6 @@
 tripler_bias start-up and quiescent bench
 .include models/coil.spice
+.include models/lead.spice
 
 * supplies and reference current
 vdd vdd 0 {vdd}
@@ -18,8 +19,12 @@ xrsn inn 0 0 rsil w=2e-6 l=6e-6 m=1 b=0
 vxp xp 0 0.45
 vxn xn 0 0.45
 xhg inp inn cp cn gp gn xp xn vb_hg 0 tripler_hg
-xlgp cp gp coil l=550p
-xlgn cn gn coil l=550p
+xleadcp cp cpl 0 lead l=9.4p r=0.14 c=1.4f
+xleadgp gp gpl 0 lead l=9.4p r=0.14 c=1.4f
+xleadcn cn cnl 0 lead l=9.4p r=0.14 c=1.4f
+xleadgn gn gnl 0 lead l=9.4p r=0.14 c=1.4f
+xlgp cpl gpl coil l=531p
+xlgn cnl gnl coil l=531p
 
 * oscillator and buffer tails
 vtosc tosc 0 0.2

@@ -1,5 +1,6 @@
 tripler_bias loop gain of the generator bias driver, opened at its sense input
 .include models/coil.spice
+.include models/lead.spice
 
 * the whole bias with en high gives the reference node at its operating point
 vdd vdd 0 {vdd}
@@ -12,8 +13,12 @@ xrsn inn 0 0 rsil w=2e-6 l=6e-6 m=1 b=0
 vxp xp 0 0.45
 vxn xn 0 0.45
 xhg inp inn cp cn gp gn xp xn vb_hg 0 tripler_hg
-xlgp cp gp coil l=550p
-xlgn cn gn coil l=550p
+xleadcp cp cpl 0 lead l=9.4p r=0.14 c=1.4f
+xleadgp gp gpl 0 lead l=9.4p r=0.14 c=1.4f
+xleadcn cn cnl 0 lead l=9.4p r=0.14 c=1.4f
+xleadgn gn gnl 0 lead l=9.4p r=0.14 c=1.4f
+xlgp cpl gpl coil l=531p
+xlgn cnl gnl coil l=531p
 
 * a second driver at the same operating point (en_d high, en_n low, kick and hold released),
 * its loop opened between its output and sense; the generator gates behind their resistors,
@@ -24,8 +29,12 @@ rlegn inn_loop 0 25
 vxp_loop xp_loop 0 0.45
 vxn_loop xn_loop 0 0.45
 xhg_loop inp_loop inn_loop cp_loop cn_loop gp_loop gn_loop xp_loop xn_loop vb_loop 0 tripler_hg
-xlgp_loop cp_loop gp_loop coil l=550p
-xlgn_loop cn_loop gn_loop coil l=550p
+xleadcp_loop cp_loop cpl_loop 0 lead l=9.4p r=0.14 c=1.4f
+xleadgp_loop gp_loop gpl_loop 0 lead l=9.4p r=0.14 c=1.4f
+xleadcn_loop cn_loop cnl_loop 0 lead l=9.4p r=0.14 c=1.4f
+xleadgn_loop gn_loop gnl_loop 0 lead l=9.4p r=0.14 c=1.4f
+xlgp_loop cpl_loop gpl_loop coil l=531p
+xlgn_loop cnl_loop gnl_loop coil l=531p
 
 * series voltage and shunt current injection at the opening (Middlebrook, in Tian's form)
 vinj sense vb_loop dc 0 ac 0

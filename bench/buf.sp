@@ -1,5 +1,6 @@
 * tripler_buf driven at 60 GHz into its coil loads
 .include models/coil.spice
+.include models/lead.spice
 .param lb=122p vtank=0.2
 
 vdd vdd 0 {vdd}
@@ -17,7 +18,9 @@ vsensen sensen tn 0
 ibias 0 vb_buf 100u
 xmbias vb_buf vb_buf 0 0 sg13_lv_nmos w=10u l=0.5u ng=2
 
-xdut tp tn outp outn vb_buf 0 tripler_buf
+* bases behind their leads from the tank
+xleadb tp tpb tn tnb 0 leadpair l=7.2p r=0.16 c=0.8f k=0.15
+xdut tpb tnb outp outn vb_buf 0 tripler_buf
 
 * loads
 xlbp vdd outp coil l={lb}
@@ -34,8 +37,8 @@ print cin_ff
 * drive, last 12 periods
 tran 0.1p 1200p 1000p
 let vout = v(outp)-v(outn)
-let vbcp = v(tp)-v(outp)
-let vbcn = v(tn)-v(outn)
+let vbcp = v(tpb)-v(outp)
+let vbcn = v(tnb)-v(outn)
 let vcep = v(outp)-v(xdut.tail)
 let vcen = v(outn)-v(xdut.tail)
 let vbc = (vbcp+vbcn+abs(vbcp-vbcn))/2

@@ -1,5 +1,6 @@
 * injection path: generator, cascode and notch into a tank held at vdd, and the oscillator's tail
 .include models/coil.spice
+.include models/lead.spice
 .param ain=0.316
 
 vdd vdd 0 {vdd}
@@ -15,11 +16,17 @@ xinvtrim trim0 trim_b vdd 0 sg13g2_inv_1
 
 xbias ibias en vb_hg vb_osc vb_buf vdd 0 tripler_bias
 xhg inp inn cp cn gp gn xp xn vb_hg 0 tripler_hg
-xlgp cp gp coil l=550p
-xlgn cn gn coil l=550p
+xleadcp cp cpl 0 lead l=9.4p r=0.14 c=1.4f
+xleadgp gp gpl 0 lead l=9.4p r=0.14 c=1.4f
+xleadcn cn cnl 0 lead l=9.4p r=0.14 c=1.4f
+xleadgn gn gnl 0 lead l=9.4p r=0.14 c=1.4f
+xlgp cpl gpl coil l=531p
+xlgn cnl gnl coil l=531p
 xdut xp xn tp tn vdd 0 tripler_cascode
-xnotch xp xn yp yn 0 tripler_notch
-xlp yp yn coil l=66p
+xleadxp xp xpl 0 lead l=3.6p r=0.07 c=0.7f
+xleadxn xn xnl 0 lead l=3.6p r=0.07 c=0.7f
+xnotch xpl xnl yp yn 0 tripler_notch
+xlp yp yn coil l=59p
 
 * the tank nodes are held at vdd through probes, so the current is the short-circuit injection
 vtankp vdd tp 0

@@ -1,5 +1,6 @@
 * tank with every load: oscillator pair with its tail off, cascode, generator, buffer and coils
 .include models/coil.spice
+.include models/lead.spice
 .param code1=0 code0=0
 
 vdd vdd 0 {vdd}
@@ -15,17 +16,25 @@ xinvtrim0 trim0 trim0_b vdd 0 sg13g2_inv_1
 
 xbias ibias en vb_hg vb_osc vb_buf vdd 0 tripler_bias
 xhg inp inn cp cn gp gn xp xn vb_hg 0 tripler_hg
-xlgp cp gp coil l=550p
-xlgn cn gn coil l=550p
+xleadcp cp cpl 0 lead l=9.4p r=0.14 c=1.4f
+xleadgp gp gpl 0 lead l=9.4p r=0.14 c=1.4f
+xleadcn cn cnl 0 lead l=9.4p r=0.14 c=1.4f
+xleadgn gn gnl 0 lead l=9.4p r=0.14 c=1.4f
+xlgp cpl gpl coil l=531p
+xlgn cnl gnl coil l=531p
 xcascode xp xn tp tn vdd 0 tripler_cascode
-xnotch xp xn yp yn 0 tripler_notch
-xlp yp yn coil l=66p
+xleadxp xp xpl 0 lead l=3.6p r=0.07 c=0.7f
+xleadxn xn xnl 0 lead l=3.6p r=0.07 c=0.7f
+xnotch xpl xnl yp yn 0 tripler_notch
+xlp yp yn coil l=59p
 
 * the oscillator's tail is held off, so the pair adds only its capacitance
 xdut tp tn 0 trim1 trim0 0 tripler_osc
-xltp vdd tp coil l=77p
-xltn vdd tn coil l=77p
-xbuf tp tn outp outn vb_buf 0 tripler_buf
+xleadt tp tpc tn tnc 0 leadpair l=9.4p r=0.14 c=1.4f k=0.21
+xltp vdd tpc coil l=67.4p
+xltn vdd tnc coil l=67.4p
+xleadb tp tpb tn tnb 0 leadpair l=7.2p r=0.16 c=0.8f k=0.15
+xbuf tpb tnb outp outn vb_buf 0 tripler_buf
 xlbp vdd outp coil l=122p
 xlbn vdd outn coil l=122p
 xloadp outp 0 cap_cmim w=5.75u l=5.75u
