@@ -91,6 +91,43 @@ Ports
      - output
      - high 16 cycles after en rises, low with en
 
+Leads
+-----
+
+Every figure of this datasheet assumes the coils, the buffer and the notch joined
+to the core by these TopMetal2 leads (spice/tripler.spice). Each coil's own value
+is its total less its lead, so a floorplan with other leads must move the coils
+with them: 1 pH on a tank lead moves every code by about 0.4 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lead
+     - length and width (um)
+     - inductance (pH)
+     - resistance at 60 GHz (ohm)
+     - capacitance (fF)
+   * - core to tank coil, each side, 19.2 um from its twin (mutual 1.9 pH)
+     - 20 by 4
+     - 9.4
+     - 0.14
+     - 1.4
+   * - core to buffer base, each side (mutual 1.1 pH)
+     - 15 by 2
+     - 7.2
+     - 0.16
+     - 0.8
+   * - x port to notch leg, each side
+     - 10 by 4
+     - 3.6
+     - 0.07
+     - 0.7
+   * - core to gate coil, each end
+     - 20 by 4
+     - 9.4
+     - 0.14
+     - 1.4
+
 Operating conditions
 --------------------
 
@@ -516,17 +553,31 @@ Open rows
 
 signoff/pending lists each open row with its figure. On this version they are:
 
-- The injection ratio K is 0.33 to 0.47 over the corners (inject bench,
+- The drawn core's wiring resistance is in no whole-IP figure. Its RF paths are
+  single via cuts a level (about 38 ohm in each HBT collector and base lead and
+  31 ohm in each emitter lead). A redraw to the corner plan's budget of 1 to
+  3 ohm was reverted because it added 15 fF to each tank node and 21 fF to each
+  x node (note on the wiring capacitance), and the core's ports are still inside
+  the core, while the leads assume edge ports.
+- The band's edges: 19.25 GHz does not lock at typical or fast, and 20.75 GHz
+  not at fast (lock bench, extracted). One code covers 19.25 to 20.75 GHz only
+  with fL of about 4.3 GHz at every condition (corner plan).
+- Only code 0 starts at slow, against the project's two codes.
+- At fast and 125 C no code holds 19.5 to 20.5 GHz, so that condition has no
+  lock, swing or start-up figure. The same holds at ff with worst-case passives,
+  1.20 V and 125 C (make crossings, last version).
+- The judged window is not at rest at slow: the output envelope changes by about
+  1.1 %/ns and vb_hg moves 6 to 17 mV/ns at slow, slow_cold and fast at 125 C,
+  against the project's 1 %/ns and 3 mV/ns. vb_hg's driver is the cause, and
+  vb_hg and every bias node settle beyond the project's 1 ns (bias bench,
+  schematic, and lock bench).
+- The injection ratio K is 0.34 to 0.48 over the corners (inject bench,
   schematic) against the plan's 0.5 to 0.9. The lock rows that K was budgeted
   for are met.
-- vb_hg settles 2.7 to 5.9 ns after enable (lock bench, extracted), and every bias
-  node 1.9 to 4.3 ns after it (bias bench, schematic), against the project's 1 ns.
-- The loaded tank Q at code 3 is 2.93 at slow and 2.95 at slow_cold (tank bench,
-  schematic) against the project's 3.
-- The model's upper lock edge at slow is 20.18 GHz, inside the transistors'
-  20.85 GHz and short of the 20.5 GHz input (make model-corners).
-- At fast the cosim bench's log warns that four rppd resistors of the core see
-  more voltage than the kit model's vmax. This was not looked into.
-- At ff with worst-case passives, 1.20 V and 125 C, a crossing outside the
-  specification's corners, 20.5 GHz does not lock at code 2 (make crossings). Its
-  cause was not studied.
+- The model's upper lock edge at slow and its band away from 0 dBm (make
+  model-corners and make band-power, last version).
+
+The rppd warnings of the last version's cosim logs at fast are explained in the
+note on the resistor voltage warnings: ngspice prints them during the operating
+point's diverged first iterations, and no resistor comes near the kit's ratings
+in operation.
