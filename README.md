@@ -103,12 +103,13 @@ The project needs signoff, the sign-off tool installed on these machines. Only t
 
 signoff/tripler.toml lists tripler_core with its layout and names build/layout/tripler_core_sim.spice as its extracted netlist. Magic writes every finger of a device as an instance of its own, 210 in this core; joined into 52 instances with m, the free-running deck ran in 82 s instead of 251 s at typical and gave the same frequency and amplitude to five digits. signoff checks that this netlist matches the schematic and holds Magic's capacitance. The leaves stay in its cell list for the mismatch bench, which puts the core's schematic level (spice/tripler_core.spice) over them.
 
-Four planted faults, each a patch that signoff applies to a copy of the project, show that the rows catch a designer's slip:
+Five planted faults, each a patch that signoff applies to a copy of the project, show that the rows catch a designer's slip:
 
 | fault | configuration | slip | caught by |
 |---|---|---|---|
 | core_enable_to_vss | signoff/tripler.toml | the core's enable pin wired to vss at the top level | freerun_amplitude |
-| trim_lsb_size | signoff/tripler.toml | the trim LSB capacitors drawn at the MSB's size, in the schematic and the layout | model_band_high: the model fitted to that circuit gives no band over the inputs |
+| trim_lsb_size | signoff/tripler.toml | the trim LSB capacitors drawn at the MSB's size, in the schematic and the layout | not caught on this version, a listed miss on signoff/pending: with the leads the model's band at code 1 still reaches 20.64 GHz |
+| notch_leg_size | signoff/tripler.toml | the notch's legs drawn at 160 fF instead of 1.6 pF | model_band_low: the model fitted to that circuit has no band over the inputs |
 | trim_gated_by_request | signoff/tripler.toml | tripler_ctrl's trim register gated by the sampled request instead of by en | logic_bench |
 | hbt_base_own_side | signoff/tripler_core.toml | each HBT's base drawn to its own collector's tank node | LVS |
 
