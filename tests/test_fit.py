@@ -104,3 +104,30 @@ def test_search_follows_a_band_shifted_past_the_model():
     (low, high), _ = search_edges(trial, 20.19e9, 20.45e9)
     assert low == pytest.approx(20.57e9, abs=5e6)
     assert high == pytest.approx(20.95e9, abs=5e6)
+
+
+def fuzzy_band(low, high, fuzzy):
+    # locked inside the band, except inside the fuzzy span just below its upper edge,
+    # as the transistors read where the phase slips slowly
+    def trial(frequencies):
+        return [low < frequency < high and not (fuzzy[0] < frequency < fuzzy[1]) for frequency in frequencies]
+
+    return trial
+
+
+def test_search_closes_an_edge_that_reads_locked_beyond_an_unlocked_trial():
+    # the high side as the model bench met it at typical: 21.0314 locked, 21.0388 not,
+    # 21.0462 locked and 21.0536 not
+    trial = fuzzy_band(19.35e9, 21.05e9, (21.035e9, 21.042e9))
+    (low, high), trials = search_edges(trial, 19.3219e9, 20.9758e9)
+    assert low == pytest.approx(19.35e9, abs=5e6)
+    assert 21.03e9 < high < 21.055e9
+    assert not trials[min(frequency for frequency in trials if 21.035e9 < frequency < 21.042e9)]
+
+
+def test_search_refuses_a_wide_zone_of_mixed_verdicts():
+    # the first split of the high bracket (20.876 to 21.076 GHz) reads unlocked at 20.943
+    # and locked at 21.009 GHz, 67 MHz apart
+    trial = fuzzy_band(19.35e9, 21.05e9, (20.93e9, 20.96e9))
+    with pytest.raises(ValueError, match="do not split once"):
+        search_edges(trial, 19.3219e9, 20.9758e9, fuzz=20e6)

@@ -65,13 +65,15 @@ def _brackets(trials):
     return brackets
 
 
-def search_edges(trial, model_low, model_high, start=100e6, step=10e6, widenings=4, jobs=4):
+def search_edges(trial, model_low, model_high, start=100e6, step=10e6, widenings=4, jobs=4, fuzz=20e6):
     """Lock-range edges of `trial`, bracketed about the model's edges.
 
     trial takes a list of input frequencies and returns one lock verdict for each.
     Both ends of each bracket are simulated first. While an edge has no locked trial
     with an unlocked one beyond it, its bracket about the model's edge is widened,
     the span doubling at most `widenings` times, and an edge still open then raises.
+    Trials that read locked beyond an unlocked one close the bracket about that
+    zone when it spans at most `fuzz`, and raise otherwise.
     """
     trials = {}
 
@@ -99,8 +101,9 @@ def search_edges(trial, model_low, model_high, start=100e6, step=10e6, widenings
         raise ValueError(f"{' and '.join(missing)} edge not bracketed within {span / 2:.4g} Hz of the model's edge")
 
     # split the open brackets together, with as many trials as the run's threads
+    closed = set()
     while True:
-        open_edges = [name for name, (near, far) in brackets.items() if abs(far - near) > step]
+        open_edges = [name for name, (near, far) in brackets.items() if abs(far - near) > step and name not in closed]
         if not open_edges:
             break
         points = max(1, jobs // len(open_edges))
@@ -110,16 +113,21 @@ def search_edges(trial, model_low, model_high, start=100e6, step=10e6, widenings
             plan[name] = [near + (far - near) * index / (points + 1) for index in range(1, points + 1)]
         run([frequency for frequencies in plan.values() for frequency in frequencies])
         for name, frequencies in plan.items():
-            verdicts = [trials[frequency] for frequency in frequencies]
-            if any(verdicts[index + 1] and not verdicts[index] for index in range(len(verdicts) - 1)):
-                raise ValueError(f"{name} edge: the trials between {brackets[name][0]:.6g} and {brackets[name][1]:.6g} Hz do not split once")
             near, far = brackets[name]
-            for frequency, locked in zip(frequencies, verdicts):
-                if locked:
-                    near = frequency
-                else:
-                    far = frequency
-                    break
-            brackets[name] = (near, far)
+            ladder = [near, *frequencies, far]
+            verdicts = [True, *(trials[frequency] for frequency in frequencies), False]
+            first_unlocked = verdicts.index(False)
+            last_locked = len(verdicts) - 1 - verdicts[::-1].index(True)
+            if last_locked > first_unlocked:
+                # near the edge the phase slips so slowly that a trial can read locked just
+                # beyond one that does not; such a zone narrower than `fuzz` closes the bracket
+                zone = abs(ladder[last_locked] - ladder[first_unlocked])
+                if zone > fuzz:
+                    raise ValueError(f"{name} edge: the trials between {near:.6g} and {far:.6g} Hz do not split once, "
+                                     f"over {zone / 1e6:.3g} MHz")
+                brackets[name] = (ladder[first_unlocked - 1], ladder[last_locked + 1])
+                closed.add(name)
+            else:
+                brackets[name] = (ladder[first_unlocked - 1], ladder[first_unlocked])
 
     return (sum(brackets["low"]) / 2, sum(brackets["high"]) / 2), trials
