@@ -26,7 +26,7 @@ Block diagram
 ::
 
    inp ──Cin──Lg──┐                    ┌───────────── vdd ─────────────┐
-                  │ tripler_hg   x  tripler_cascode     Lt (77 pH, Q 9)
+                  │ tripler_hg   x  tripler_cascode     Lt (75 pH, Q 9)
    inn ──Cin──Lg──┤ M3,M4 ───────┼──── M5,M6 ──────── tp,tn ── tripler_osc Q1,Q2 + 2-bit trim
                   │              │                      │
                   │  tripler_notch across xp-xn         tripler_buf Q7,Q8 ── outp,outn
@@ -159,7 +159,8 @@ after enable (lock bench, extracted). The generator's gate bias vb_hg comes from
 a feedback amplifier around a replica of the generator device and settles more
 slowly than the project's own 1 ns row asks (see Open rows).
 
-The generator's gates are resonated at 20 GHz by 550 pH series coils. The bias
+The generator's gates are resonated at 20 GHz by 550 pH series coils (531 pH
+and two 9.4 pH leads). The bias
 reaches each gate through its coil from the node between the input capacitor and
 the coil, where the impedance is near the source's 25 ohm, so the bias resistor
 does not damp the resonance. The buffer's base-collector capacitance is
@@ -239,7 +240,7 @@ benches then cut the input and give a drift, HRR or lock time only from a run
 whose tank keeps oscillating on its own after the cut (see the note on the
 forced tank).
 
-.. list-table:: whole IP
+.. list-table:: whole IP, with the leads, without the core's wiring resistance (clean-clone run of .ci/run on this version)
    :header-rows: 1
 
    * - figure
@@ -258,42 +259,49 @@ forced tank).
      - lock, extracted
    * - worst drift of 19.5, 20.0 and 20.5 GHz (deg)
      - at most 10
-     - 0.84
-     - 3.35
-     - 1.77
-     - 1.15
+     - 0.88
+     - 2.50
+     - 1.80
+     - 1.29
+     - lock, extracted
+   * - drift at 19.25 and 20.75 GHz (deg)
+     - at most 10 (project)
+     - 1094, 0.52
+     - 1.56, 2.06
+     - 1.94, 1.32
+     - 178, 329
      - lock, extracted
    * - HRR1 at 20.0 GHz, worse leg (dBc)
      - at least 25
-     - 58.35
-     - 55.31
-     - 52.98
-     - 59.41
+     - 56.41
+     - 56.50
+     - 52.21
+     - 57.34
      - lock, extracted
    * - HRR2, worst of 20 mismatch samples (dBc)
      - at least 30
-     - 42.14
+     - 41.27
      -
      -
      -
      - mismatch, schematic
    * - differential output, lowest input (mVpp)
      - at least 300
-     - 728.7
-     - 322.1
-     - 340.0
-     - 742.9
+     - 729.7
+     - 342.5
+     - 347.1
+     - 734.7
      - lock, extracted
    * - enable to started and locked (ns)
      - at most 5
-     - 3.347
-     - 4.578
-     - 3.390
-     - 2.275
+     - 3.292
+     - 4.499
+     - 3.495
+     - 2.480
      - lock, extracted
    * - core, buffer and bias power (mW)
      - at most 16
-     - 6.663
+     - 6.676
      -
      -
      -
@@ -303,22 +311,40 @@ forced tank).
      -
      -
      -
-     - 0.968
+     - 0.973
      - lock, extracted
    * - highest HBT base-collector forward voltage (V)
      - at most 0.5
-     - 0.339
-     - 0.245
-     - 0.236
-     - 0.469
+     - 0.340
+     - 0.251
+     - 0.241
+     - 0.486
+     - lock, extracted
+   * - codes that start on their own
+     - at least 2 (project)
+     - 4
+     - 1
+     - 3
+     - 4
+     - lock, extracted
+   * - output envelope and vb_hg over the judged window (%/ns, mV/ns)
+     - 1 and 3 (project)
+     - 0.18, 2.97
+     - 1.14, 9.28
+     - 0.04, 6.60
+     - 0.06, 2.81
      - lock, extracted
    * - locked at 20.0 GHz with en and trim from tripler_ctrl (deg)
      - at most 10
-     - 0.57
-     - 0.53
-     - 1.04
-     - 0.50
+     - 0.54
+     - 0.63
+     - 1.15
+     - 0.54
      - cosim, extracted
+
+At fast and 125 C no code holds the band: code 2 misses 19.5 GHz and code 1
+locks none of the three inputs (lock bench, extracted), so that condition has no
+swing or start-up figure.
 
 .. figure:: plots/lock_typical.png
 
@@ -430,9 +456,12 @@ lock runs at a time.
      - 18.398 to 20.991
      - 19.413 to 21.166
 
-At typical the transistors' edge search gives 19.223 and 21.012 GHz at code 1,
-so the model's worse edge lies 4.55% of the transistor lock range away (limit
-10%; model bench, 16 lock runs). At slow the model's band is half as wide as the
+On this version, with the leads, the model fitted at typical gives 19.322 to
+20.976 GHz at code 1 and the transistors' edge search 19.352 and 21.043 GHz, so
+the model's worse edge lies 3.94% of the transistor lock range away (limit 10%;
+model bench in the clean-clone run, 16 lock runs). The table above and the
+band against input power below are from the last version, before the leads;
+make model-corners and make band-power were not run on this version. At slow the model's band is half as wide as the
 transistors', which lock from about 18.2 to 20.85 GHz: the model takes the
 oscillator's current from a fully switched pair, which the weak oscillator at
 slow is not (see the note on the model band at slow). The model is therefore
@@ -557,9 +586,9 @@ The price is breakdown. No HBT may exceed 1.5 V from collector to emitter at fas
 process, 125 C and 1.32 V. In the oscillator pair each emitter follows the higher
 base, so the collector-emitter voltage stays near Vbe. In the buffer it reaches
 about Vbe plus the output's peak swing a side plus the tank's, so the swing is
-what the limit bounds. The lock bench gives 0.968 V at fast and 125 C, so the
+what the limit bounds. The lock bench gives 0.973 V at fast and 125 C, so the
 output may grow by about 0.5 V a side before an HBT reaches 1.5 V. The buffer's
-base-collector junction binds first: 0.469 V of forward bias at fast against
+base-collector junction binds first: 0.486 V of forward bias at fast against
 0.5 V.
 
 Phase noise

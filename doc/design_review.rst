@@ -418,17 +418,22 @@ Findings
 CI time
 -------
 
-The whole of .ci/run on a clean clone of this version, on 8 cores, took 23.5
-minutes of wall time and 154 CPU minutes of user time (from the shell's time),
-with the three configurations run side by side. signoff reported 1206 s for the
-spec check of signoff/tripler.toml, 173 s for its three planted faults, 116 s
-for signoff/tripler_blocks.toml and under half a minute for
-signoff/tripler_core.toml. The model bench, whose fit and edge search run in
-sequence, ends last. The cosim bench clocks tripler_ctrl at 1 GHz: with the
+The whole of .ci/run on a clean clone of this version, on 8 cores, took 30.6
+minutes of wall time and 196 CPU minutes of user time (from the shell's time),
+with the three configurations run side by side. signoff reported 1629 s for the
+spec check of signoff/tripler.toml, 177 s for its four planted faults, 120 s
+for signoff/tripler_blocks.toml and about a minute for
+signoff/tripler_core.toml. The last version took 23.5 minutes and 154 CPU
+minutes. The lock bench now runs five inputs at the chosen code, and at fast and
+125 C, where no code holds the band, both ranked codes run all five, which is
+the longest chain of runs (4 free-running and 10 lock runs). The mismatch and cosim benches run about 0.55 ns longer for the
+free-running proof, about 6 to 7% a run. On a machine of 2 cores the 196 CPU
+minutes would take about 100 minutes, inside CI's 120 (an estimate; no run on
+2 cores was made). The model bench's fit and edge
+search run in sequence and end last. The cosim bench clocks tripler_ctrl at 1 GHz: with the
 chip's 50 MHz clock each of its four runs spent 20 or 40 ns with the IP off at
 the whole-IP step limit, and the whole CI run took 38.8 minutes (a clean-clone
-run of an earlier commit of this version, which also fitted the model at every
-corner in CI). The
+run of the last version, which also fitted the model at every corner in CI). The
 whole-IP benches simulate the extracted core with its parallel fingers joined;
 with Magic's finger-by-finger netlist each run took about three times as
 long (251 s against 82 s for the free-running deck at typical).

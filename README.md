@@ -22,7 +22,7 @@ This version holds lock over the whole 19.5 to 20.5 GHz input band at the four c
 |---|---|---|
 | tripler_hg | xschem/tripler_hg.sch | class-C pair (120 um each), 1 pF input capacitors, 500 ohm bias resistors at the low end of the gate coils |
 | tripler_cascode | xschem/tripler_cascode.sch | common-gate pair (40 um), gates to vdd through 1.2 kohm, 190 fF cross-coupling |
-| tripler_notch | xschem/tripler_notch.sch | 1.6 pF a leg and 14 fF; Lp (66 pH) is at the top level |
+| tripler_notch | xschem/tripler_notch.sch | 1.6 pF a leg and 14 fF; Lp (59 pH, 66 pH with the x leads) is at the top level |
 | tripler_osc | xschem/tripler_osc.sch | npn13G2 pair, 114 um tail (about 1.15 mA), 2-bit cap_cmim trim (1.9 to 2.9 GHz a step at typical) with NMOS switches |
 | tripler_buf | xschem/tripler_buf.sch | npn13G2 common-emitter pair, 14-finger tail (about 0.7 mA), neutralised by the base-collector junctions of two unused npn13G2 |
 | tripler_bias | xschem/tripler_bias.sch | mirrors from ibias, enable, and tripler_hgbias (xschem/tripler_hgbias.sch), the threshold-tracking driver for vb_hg |
@@ -46,39 +46,45 @@ This version holds lock over the whole 19.5 to 20.5 GHz input band at the four c
 
 ## Results
 
-The whole IP is judged on the extracted core in `signoff run signoff/tripler.toml`; its figures print `extracted`, meaning that the drawn core is Magic's extraction while the notch, the buffer and the coils, which the specification keeps outside the drawn core, stay schematic and lumped models (signoff's own table labels these rows schematic for that reason). HRR2 under mismatch is on the schematic, as the specification asks. Every figure below comes from the clean-clone run of `.ci/run` on this version (signoff/tripler.toml SIGNOFF OPEN with bias_settling its one open row, signoff/tripler_blocks.toml SIGNOFF OPEN, signoff/tripler_core.toml SIGNOFF PASS), whose timing is given under Sign-off. The lock bench picks the trim code at each corner from four free-running runs, the code whose free-running frequency lies nearest 62.5 GHz, and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm.
+The whole IP is judged on the extracted core in `signoff run signoff/tripler.toml`; its figures print `extracted`, meaning that the drawn core is Magic's extraction while the notch, the buffer and the coils, which the specification keeps outside the drawn core, stay schematic and lumped models (signoff's own table labels these rows schematic for that reason). HRR2 under mismatch is on the schematic, as the specification asks. Every figure below comes from the clean-clone run of `.ci/run` on this version (signoff/tripler.toml SIGNOFF OPEN, signoff/tripler_blocks.toml SIGNOFF OPEN, signoff/tripler_core.toml SIGNOFF PASS), whose timing is given under Sign-off. The whole-IP figures include the leads and omit the drawn core's wiring resistance. The lock bench picks the trim code at each corner from four free-running runs, the code whose free-running frequency lies nearest 62.5 GHz, and then runs 19.5, 20.0 and 20.5 GHz at 0 dBm, and 19.25 and 20.75 GHz at the same code.
 
 | row | limit | typical | slow | slow_cold | fast | status |
 |---|---|---|---|---|---|---|
 | trim code taken | | 1 | 0 | 1 | 3 | |
-| free-running frequency at that code (GHz) | | 62.90 | 60.90 | 61.93 | 61.49 | |
-| drift at 20.0 GHz (deg) | at most 10 | 0.63 | 0.45 | 1.34 | 0.47 | met |
-| worst drift of the band (deg) | at most 10 | 0.84 | 3.35 | 1.77 | 1.15 | met |
-| HRR1 (dBc) | at least 25 | 58.35 | 55.31 | 52.98 | 59.41 | met |
-| HRR2, worst of 20 mismatch samples (dBc, schematic) | at least 30 | 42.14 | | | | met |
-| drift at 20.0 GHz, worst of 20 mismatch samples (deg, schematic) | at most 10 | 0.71 | | | | met |
-| differential output, lowest of the three inputs (mVpp) | at least 300 | 728.7 | 322.1 | 340.0 | 742.9 | met |
-| enable to started and locked (ns) | at most 5 | 3.347 | 4.578 | 3.390 | 2.275 | met |
-| core, buffer and bias power (mW) | at most 16 | 6.663 | | | | met |
-| highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 0.968 | met |
-| highest HBT base-collector forward voltage (V) | at most 0.5 | 0.339 | 0.245 | 0.236 | 0.469 | met |
-| locked at 20.0 GHz with en and trim from tripler_ctrl (deg, cosim) | at most 10 | 0.57 | 0.53 | 1.04 | 0.50 | met |
+| free-running frequency at that code (GHz) | | 62.94 | 61.05 | 61.98 | 61.62 | |
+| drift at 20.0 GHz (deg) | at most 10 | 0.56 | 0.58 | 1.49 | 0.51 | met |
+| worst drift of 19.5, 20.0 and 20.5 GHz (deg) | at most 10 | 0.88 | 2.50 | 1.80 | 1.29 | met |
+| HRR1 (dBc) | at least 25 | 56.41 | 56.50 | 52.21 | 57.34 | met |
+| HRR2, worst of 20 mismatch samples (dBc, schematic) | at least 30 | 41.27 | | | | met |
+| drift at 20.0 GHz, worst of 20 mismatch samples (deg, schematic) | at most 10 | 0.69 | | | | met |
+| differential output, lowest of the three inputs (mVpp) | at least 300 | 729.7 | 342.5 | 347.1 | 734.7 | met |
+| enable to started and locked (ns) | at most 5 | 3.292 | 4.499 | 3.495 | 2.480 | met |
+| core, buffer and bias power (mW) | at most 16 | 6.676 | | | | met |
+| highest HBT collector-emitter voltage (V), fast at 125 C | at most 1.5 | | | | 0.973 | met |
+| highest HBT base-collector forward voltage (V) | at most 0.5 | 0.340 | 0.251 | 0.241 | 0.486 | met |
+| drift at 19.25 GHz, the chosen code (deg) | at most 10 | 1094.23 | 1.56 | 1.94 | 178.05 | open |
+| drift at 20.75 GHz, the chosen code (deg) | at most 10 | 0.52 | 2.06 | 1.32 | 328.86 | open |
+| codes that start on their own | at least 2 | 4 | 1 | 3 | 4 | open |
+| worst drift of the band at fast and 125 C (deg) | at most 10 | | | | 1534.48 (no code holds) | open |
+| output envelope change over the judged window (%/ns) | at most 1 | 0.179 | 1.143 | 0.040 | 0.057 | open |
+| vb_hg slope over the judged window (mV/ns) | at most 3 | 2.970 | 9.277 | 6.601 | 2.811 | open |
+| locked at 20.0 GHz with en and trim from tripler_ctrl (deg, cosim) | at most 10 | 0.54 | 0.63 | 1.15 | 0.54 | met |
 | trim code on the pins as en rises (cosim) | the lock bench's code | 1 | 0 | 1 | 3 | met |
-| model's worse lock edge against the transistors' (% of their lock range, model bench) | at most 10 | 4.55 | | | | met |
-| model's lock edges at the lock bench's code (GHz of input, fit bench, model) | below 19.5 and above 20.5 | 19.238 and 20.931 | | | | met |
+| model's worse lock edge against the transistors' (% of their lock range, model bench) | at most 10 | 3.94 | | | | met |
+| model's lock edges at the lock bench's code (GHz of input, fit bench, model) | below 19.5 and above 20.5 | 19.322 and 20.976 | | | | met |
 | failed checks of tripler_ctrl's bench around the model (logic) | 0 | 0 of 389 | | | | met |
 | unknown outputs of tripler_ctrl under and after reset (logic) | 0 | 0 | | | | met |
 | route violations of tripler_ctrl after detailed routing (flow) | 0 | 0 | | | | met |
 | worst setup and hold slack at slow and fast, 5% derate (ns, flow) | at least 0 | 12.822 and 0.100 | | | | met |
-| vb_hg settled after enable (ns) | at most 1 | 4.097 | 5.947 | 5.247 | 2.747 | open |
-| vb_hg driver's loop phase margin (deg, bias_loop bench, schematic) | at least 45 | 46.2 | 46.3 | 51.7 | 45.5 | met |
+| vb_hg settled after enable, against a final value at rest (ns) | at most 1 | still moving | still moving | still moving | 2.747 | open |
+| vb_hg driver's loop phase margin (deg, bias_loop bench, schematic) | at least 45 | 46.3 | 46.3 | 51.7 | 45.6 | met |
 | generator, oscillator tail and buffer tail at half current after enable (ns, bias bench, schematic) | at most 5 | 1.63, 0.84, 0.95 | 2.19, 1.15, 1.29 | 3.06, 1.09, 1.24 | 1.21, 0.62, 0.72 | met |
-| injection ratio K (inject bench, schematic) | 0.5 to 0.9 | 0.38 | 0.33 | 0.47 | 0.34 | open |
-| loaded tank Q at code 3 (tank bench, schematic) | at least 3 | 3.33 | 2.93 | 2.95 | 3.67 | open |
+| injection ratio K (inject bench, schematic) | 0.5 to 0.9 | 0.39 | 0.34 | 0.48 | 0.35 | open |
+| loaded tank Q at code 3 (tank bench, schematic) | at least 3 | 3.59 | 3.17 | 3.19 | 3.93 | met |
 
-At typical the transistors' edge search gives 19.223 and 21.012 GHz of input at code 1, against the model's 19.238 and 20.931 GHz, from 16 lock runs. The model fitted at the other corners (make model-corners) and its band against input power (make band-power) are in the datasheet. At slow the model's band is half as wide as the transistors'.
+At typical the transistors' edge search gives 19.352 and 21.043 GHz of input at code 1, against the model's 19.322 and 20.976 GHz, from 16 lock runs. Near its upper edge the transistors read locked at 21.046 GHz beyond an unlocked trial at 21.039 GHz, and the search closes such a zone when it is at most 20 MHz wide (see the note on the fuzzy lock edge). The model fitted at the other corners (make model-corners) and its band against input power (make band-power) are in the datasheet. At slow the model's band is half as wide as the transistors'.
 
-The codes span about 7 GHz at one corner, and the free-running frequency at one code spreads by about as much between slow and fast, because every capacitance of the tank moves with the corner while the coils do not. Under drive the locked band sits 2 to 2.5 GHz below the free-running frequency. At slow only code 0 starts, 4.6 ns after enable, and slow's band is the narrowest margin of the design: at 20.5 GHz it drifts 3.35 deg and gives 322.1 mVpp. The corner plan works these figures through Adler's relation, the notes on the extracted core and on its start at slow give the retune for the drawn core, and the corner crossings document gives the runs at the crossings of the ranges.
+The codes span about 7 GHz at one corner, and the free-running frequency at one code spreads by about as much between slow and fast, because every capacitance of the tank moves with the corner while the coils do not. Under drive the locked band sits 2 to 2.5 GHz below the free-running frequency. At slow only code 0 starts, 4.5 ns after enable, and slow's swing is the narrowest margin of the design: 342.5 mVpp at 20.5 GHz. Fast's band is the narrowest: it misses 19.25 and 20.75 GHz, and at fast and 125 C no code holds 19.5 to 20.5 GHz. The corner plan works these figures through Adler's relation, the notes on the extracted core and on its start at slow give the retune for the drawn core, and the corner crossings document gives the runs at the crossings of the ranges.
 
 ## Running it
 
@@ -113,7 +119,7 @@ Five planted faults, each a patch that signoff applies to a copy of the project,
 | trim_gated_by_request | signoff/tripler.toml | tripler_ctrl's trim register gated by the sampled request instead of by en | logic_bench |
 | hbt_base_own_side | signoff/tripler_core.toml | each HBT's base drawn to its own collector's tank node | LVS |
 
-The clean-clone run of `.ci/run` on this version (commit fa2f634) took 23.5 minutes of wall time and 154 CPU minutes of user time on 8 cores, with the three configurations side by side: the spec check of signoff/tripler.toml 1206 s and its faults 173 s, signoff/tripler_blocks.toml 116 s and signoff/tripler_core.toml under half a minute, as signoff reported them. An earlier clean-clone run (commit fb3bd53) gave the same figures in 24.2 minutes. The later commits change only documents. Its figures are those above. Longer runs are make targets outside CI: make crossings, make model-corners, make band-power and make devices.
+The clean-clone run of `.ci/run` on this version (commit 407b3f0) took 30.6 minutes of wall time and 196 CPU minutes of user time on 8 cores, with the three configurations side by side: the spec check of signoff/tripler.toml 1629 s and its faults 177 s, signoff/tripler_blocks.toml 120 s and signoff/tripler_core.toml about a minute, as signoff reported them. Its figures are those above. The lock bench's two band edges and its 125 C run at fast, where no code holds and both ranked codes run all five inputs, added most of the 42 CPU minutes over the last version. Longer runs are make targets outside CI: make crossings, make model-corners, make band-power and make devices, none of which was run on this version.
 
 ## Layout
 
