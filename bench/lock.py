@@ -143,8 +143,7 @@ def ranked_codes(free):
     return ranked
 
 
-def band(code):
-    inputs = {**INPUTS, **EDGES}
+def band(code, inputs):
     raws = side_by_side([lock_deck(tag, fin, code) for tag, fin in inputs.items()])
     return {tag: lock_figures(tag, fin, code, raw) for (tag, fin), raw in zip(inputs.items(), raws)}
 
@@ -159,13 +158,15 @@ def main():
         emit(f"start_code{code}_ns", start * 1e9, 3)
     print(line("codes_started", sum(np.isfinite(start) for _, start in free.values()), SOURCE, 0))
 
-    # the three inputs at the code nearest the target, then the next-nearest once if the band fails
+    # the three inputs at the code nearest the target, then the next-nearest once if the band fails;
+    # the inputs beyond the band run only at the code taken
     ranked = ranked_codes(free)
     for code in ranked[:2]:
-        runs = band(code)
-        if all(holds_lock(runs[tag]["drift"]) for tag in INPUTS):
+        runs = band(code, INPUTS)
+        if all(holds_lock(run["drift"]) for run in runs.values()):
             break
     print(f"trim_code = {code} {SOURCE}")
+    runs.update(band(code, EDGES))
 
     # drift, spurs and swing, each only where the runs bear it out
     plain = {tag: {"drift": runs[tag]["drift"], "lock_ns": (runs[tag]["locked_at"] - T_EN) * 1e9, "swing_mv": runs[tag]["vout_ppd"] * 1e3,
