@@ -409,8 +409,8 @@ The next layout draws each side's cascode beside its own HBT, mirrored about the
 axis, so that only the cross-coupling crosses it, with the tank hub at the HBT
 collectors and the x ports where one notch coil reaches both. The amplitude
 loop is the next architecture step. Until both are built the pending list holds
-the rows that a fixed tail does not meet: the band's edges at fast and at fast
-and 125 C, the two codes that start at slow, and the crossing of ff transistors
+the rows that a fixed tail does not meet: the band's edges at typical (19.25 GHz)
+and fast (both), the band at fast and 125 C, the two codes that start at slow, and the crossing of ff transistors
 with wcs passives at 125 C. The settled window stands there too where vb_hg
 still moves at the end of the run. That drift is the bias loop's (the note on
 bias settling): the HBTs' self-heating, about 6 K with a 4.8 ns time constant,
