@@ -418,15 +418,16 @@ Findings
 CI time
 -------
 
-The whole of .ci/run on a clean clone of this version, on 8 cores, took 30.6
-minutes of wall time and 196 CPU minutes of user time (from the shell's time),
-with the three configurations run side by side. signoff reported 1629 s for the
-spec check of signoff/tripler.toml, 177 s for its four planted faults, 120 s
+The whole of .ci/run on a clean clone of this version, on 8 cores, took 30.2
+minutes of wall time and 194 CPU minutes of user time (from the shell's time),
+with the three configurations run side by side. signoff reported 1562 s for the
+spec check of signoff/tripler.toml, 219 s for its four planted faults, 124 s
 for signoff/tripler_blocks.toml and about a minute for
 signoff/tripler_core.toml. The last version took 23.5 minutes and 154 CPU
-minutes. The lock bench now runs five inputs at the chosen code, and at fast and
-125 C, where no code holds the band, both ranked codes run all five, which is
-the longest chain of runs (4 free-running and 10 lock runs). The mismatch and cosim benches run about 0.55 ns longer for the
+minutes. The lock bench now runs 19.25 and 20.75 GHz at the code taken, and at
+fast and 125 C, where neither ranked code holds the band, it runs both codes'
+three inputs before the two edges, which is the longest chain of runs (4
+free-running and 8 lock runs). The mismatch and cosim benches run about 0.55 ns longer for the
 free-running proof, about 6 to 7% a run. On a machine of 2 cores the 196 CPU
 minutes would take about 100 minutes, inside CI's 120 (an estimate; no run on
 2 cores was made). The model bench's fit and edge

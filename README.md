@@ -119,7 +119,7 @@ Five planted faults, each a patch that signoff applies to a copy of the project,
 | trim_gated_by_request | signoff/tripler.toml | tripler_ctrl's trim register gated by the sampled request instead of by en | logic_bench |
 | hbt_base_own_side | signoff/tripler_core.toml | each HBT's base drawn to its own collector's tank node | LVS |
 
-The clean-clone run of `.ci/run` on this version (commit 407b3f0) took 30.6 minutes of wall time and 196 CPU minutes of user time on 8 cores, with the three configurations side by side: the spec check of signoff/tripler.toml 1629 s and its faults 177 s, signoff/tripler_blocks.toml 120 s and signoff/tripler_core.toml about a minute, as signoff reported them. Its figures are those above. The lock bench's two band edges and its 125 C run at fast, where no code holds and both ranked codes run all five inputs, added most of the 42 CPU minutes over the last version. Longer runs are make targets outside CI: make crossings, make model-corners, make band-power and make devices, none of which was run on this version.
+The clean-clone run of `.ci/run` on this version (commit a9f22ad) took 30.2 minutes of wall time and 194 CPU minutes of user time on 8 cores, with the three configurations side by side: the spec check of signoff/tripler.toml 1562 s and its faults 219 s, signoff/tripler_blocks.toml 124 s and signoff/tripler_core.toml about a minute, as signoff reported them. An earlier clean-clone run (commit 407b3f0) gave the same figures in 30.6 minutes and 196 CPU minutes. Its figures are those above. The lock bench's two band edges, its 125 C run at fast, where both ranked codes fail the band, and the longer mismatch and cosim runs added most of the 40 CPU minutes over the last version. Longer runs are make targets outside CI: make crossings, make model-corners, make band-power and make devices, none of which was run on this version.
 
 ## Layout
 
