@@ -16,13 +16,16 @@ def period_means(time, trace, period, points=16):
     return grid[points - 1::points][:count], values
 
 
-def end_rate(time, trace, period, window=1e-9):
-    # slope of the period means over the last window, in the trace's unit per second
-    ends, means = period_means(time, trace, period)
+def _slope(ends, means, window):
     last = ends >= ends[-1] - window
     if last.sum() < 3:
         raise ValueError(f"fewer than three periods in the last {window:.4g} s")
     return float(np.polyfit(ends[last], means[last], 1)[0])
+
+
+def end_rate(time, trace, period, window=1e-9):
+    # slope of the period means over the last window, in the trace's unit per second
+    return _slope(*period_means(time, trace, period), window)
 
 
 def settle_time(time, trace, t_from, period, share=0.02, rate_share=2e6, window=1e-9):
@@ -30,7 +33,7 @@ def settle_time(time, trace, t_from, period, share=0.02, rate_share=2e6, window=
     # the final value must itself have settled, moving under rate_share of itself a second
     ends, means = period_means(time, trace, period)
     final = means[ends >= ends[-1] - window].mean()
-    rate = end_rate(time, trace, period, window)
+    rate = _slope(ends, means, window)
     if abs(rate) > rate_share * abs(final):
         raise ValueError(f"not settled at the end of the run: it still moves {rate * 1e-9:.4g} a ns "
                          f"({100 * abs(rate) / abs(final) * 1e-9:.3g}% of its final value)")
