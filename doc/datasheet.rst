@@ -183,10 +183,12 @@ the band does not hold at that code, the next-nearest code is used. On this
 version that is code 1 at typical and slow_cold, code 0 at slow, and code 3 at
 fast (lock bench, extracted). At slow only code 0 starts.
 
-The code does not hold over the whole temperature range at one process
-corner, so a die must be trimmed again when its temperature moves far. Lock
-runs of this version (lock bench on the extracted core, scratch runs at both
-ends of the range) give:
+A code holds only near the temperature and supply at which it was taken, so the
+die must be trimmed at its operating temperature and supply, and trimmed again,
+with en low through tripler_ctrl, whenever either moves. The table gives the code
+taken at each end of the temperature range (lock bench on the extracted core,
+scratch runs of this version). Each entry holds only at its own process, supply
+and temperature.
 
 .. list-table:: code taken at each end of the temperature range
    :header-rows: 1
@@ -210,16 +212,20 @@ ends of the range) give:
 
 A slow die trimmed cold on code 1 loses its oscillator when it is hot, and a
 slow die trimmed hot on code 0 locks cold only if code 0's band still covers the
-input, which the table does not show. The rule that holds on this version is
-therefore to trim at the operating temperature and to trim again, with en low
-through tripler_ctrl, when the die's temperature has moved by more than the span
-between two rows of the table. A fast die at 125 C has no code, which stays on
-the pending list (fast_hot_locked).
+input, which no run has shown. Supply moves the band as well. A typical die kept
+on code 1, the code taken at 27 C and at 125 C at 1.20 V, does not lock 19.5 GHz
+at -40 C and 1.32 V. There the procedure still ranks code 1 first, which fails
+19.5 GHz, and only its fallback, code 2, holds the band. A fast die kept on the
+code taken at 27 C and 1.20 V (code 2) also loses 19.5 GHz at -40 C and 1.32 V,
+where the procedure takes code 3 (scratch lock runs of this version, extracted).
+A fast die at 125 C has no code, which stays on the pending list
+(fast_hot_locked).
 
 An integrator that cannot measure the free-running frequency can run the model
-with the parameters of the nearest corner and take the code whose band covers the
-input, or set the code by process corner from the table above. The datasheet's
-free-running plot gives the frequency of each code at each corner.
+with the fit bench's parameters for the nearest corner (see Model) and take the
+code whose band covers the input. Those parameters describe the corner's own
+supply and temperature only. The free-running plot gives the frequency of each
+code at each corner.
 
 .. figure:: plots/free_running.png
 
@@ -417,6 +423,15 @@ about the model's, both ends are simulated first, a bracket whose ends agree is
 widened by doubling, and the brackets are then split in thirds to 10 MHz, four
 lock runs at a time.
 
+The parameters' defaults in model/tripler_model.sv are first-cut values, not the
+fit, and with them the model's lock edges at typical lie outside the
+transistors' by more than the model row allows. A chip simulation must pass the
+fit bench's values for its corner as parameter overrides. make model-corners
+prints them at every corner (k_ratio, k_slope_db_per_db, f0_pull_mhz_per_db, and
+f0_codeN_ghz and q_codeN for each code) in GHz and MHz per dB, where the
+parameters take Hz and Hz per dB. T_START is the lock bench's start_codeN_ns at
+the code taken. The table below gives the fitted values of the code taken.
+
 .. list-table:: model at each corner (fit bench; typical in the CI run, the other corners by make model-corners; parameters from extracted runs)
    :header-rows: 1
 
@@ -612,10 +627,10 @@ The core passes the kit's DRC deck and LVS (signoff/tripler_core.toml).
 
 The extraction is capacitance only, and the core's RF paths are single via cuts
 a level, about 38 ohm in each HBT collector and base lead and 31 ohm in each
-emitter lead. No figure of this datasheet carries that resistance (see the open
-rows). A redraw to the corner plan's budget of 1 to 3 ohm a path was reverted,
-because its extra capacitance lost the band at typical (note on the wiring
-capacitance).
+emitter lead. No figure of this datasheet carries that resistance, which stops
+the oscillator at slow (see the open rows). A redraw to the corner plan's budget
+of 1 to 3 ohm a path was reverted, because its extra capacitance lost the band
+at typical (note on the wiring capacitance).
 
 Open rows
 ---------
@@ -624,10 +639,14 @@ signoff/pending lists each open row with its figure. On this version they are:
 
 - The drawn core's wiring resistance is in no whole-IP figure. Its RF paths are
   single via cuts a level (about 38 ohm in each HBT collector and base lead and
-  31 ohm in each emitter lead). A redraw to the corner plan's budget of 1 to
-  3 ohm was reverted because it added 15 fF to each tank node and 21 fF to each
-  x node (note on the wiring capacitance), and the core's ports are still inside
-  the core, while the leads assume edge ports.
+  31 ohm in each emitter lead). With that resistance lumped at the oscillator
+  HBTs, no code starts at slow, where the output follows the input only as the
+  tank's forced response, and codes 2 and 3 stop starting at typical (note on
+  the wiring resistance). The drawn core therefore misses the start-up row at
+  slow once its own wiring is counted. A redraw to the corner plan's budget of 1
+  to 3 ohm was reverted because it added 15 fF to each tank node and 21 fF to
+  each x node (note on the wiring capacitance), and the core's ports are still
+  inside the core, while the leads assume edge ports.
 - The band's edges: 19.25 GHz does not lock at typical or fast, and 20.75 GHz
   not at fast (lock bench, extracted). One code covers 19.25 to 20.75 GHz only
   with fL of about 4.3 GHz at every condition (corner plan).

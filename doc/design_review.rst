@@ -8,6 +8,8 @@ W1 to W11 came from a review of the drawn version against the whole of the
 specified ranges, read from the netlists, the benches, the layout and runs of
 the project's own decks. D1 to D9 came from the review of the corner plan's
 sections on the leads, the wiring and the whole range, and X1 from building it.
+E1 and E2 came from runs of the project's decks and testbenches at cases that
+no bench of this version runs.
 Each finding below gives the failing case, its severity, the fix taken into the
 plan or the design, and the test or run that covers it. Results are from the
 clean-clone run of .ci/run on this version, the whole IP on the extracted core
@@ -297,8 +299,9 @@ Findings
        lumps that table into the extracted netlist. A redraw met every budget
        (1.6 to 2.7 ohm) but added 15 fF to each tank node and was reverted
      - pytest tests/test_lump_wiring.py; the redraw's runs in the note on the
-       wiring capacitance; this version's figures still omit the wiring
-       resistance (pending wiring_resistance)
+       wiring capacitance; this version's paths lumped at the oscillator HBTs
+       (scratch, extracted): no code starts at slow, codes 2 and 3 stop at
+       typical (pending wiring_resistance)
    * - W7
      - single via cuts and 0.4 um Metal1 carry the emitter, tank and vss
        currents against the LEF's 0.4 mA a cut and 1 mA/um
@@ -414,6 +417,18 @@ Findings
        together
      - note on the wiring capacitance: typical locked no code over the band
        with the redraw, K 0.283 against 0.330 (fit bench, scratch)
+   * - E1
+     - a typical die kept on code 1 from 27 C loses 19.5 GHz at -40 C and
+       1.32 V, where code 1 also ranks first
+     - costs margin
+     - the datasheet's trim rule names supply too; code 2 there
+     - scratch lock runs, extracted
+   * - E2
+     - the model file's defaults put its upper lock edge about 29% of the
+       transistor lock range away at typical
+     - costs margin
+     - the documents and the file say to pass the fit bench's values
+     - tb_model_edges in Icarus with the defaults, code 1, scratch
 
 CI time
 -------

@@ -1,5 +1,6 @@
 `timescale 1ns / 1fs
 
+// the defaults are first-cut values whose lock edges lie well off the transistors'; pass the fit bench's values for the corner (make model-corners prints them)
 module tripler_model #(
     // free-running frequency of each trim code, code 0 highest; 0 for a code that does not start
     parameter real F0_CODE0 = 62.6e9,

@@ -2,7 +2,7 @@
 
 riser-tripler is a 60 GHz injection-locked frequency tripler IP in IHP SG13G2 for a short-range 60 GHz link chip. It takes the synthesizer's differential 20 GHz signal and delivers a 60 GHz output locked to three times the input. A class-C NMOS pair generates the third harmonic, a capacitively cross-coupled cascode rejects the even harmonics, and a differential notch across the generator drains removes the fundamental before the current is injected into an HBT cross-coupled oscillator. A tuned common-emitter buffer drives the next stage.
 
-This version holds lock over the whole 19.5 to 20.5 GHz input band at the four corners of the specification, with one trim code per corner, on the extracted drawn core. The core (generator, cascode, oscillator with its trim, bias) is drawn in Magic, passes DRC and LVS, and every whole-IP bench simulates its extracted netlist with the notch, the buffer and the coils around it. A real-number SystemVerilog model, fitted at typical to block runs on the same netlist, places its lock edges within 4.55% of the transistors' lock range. The control logic tripler_ctrl passes its self-checking bench and reset test, goes through the kit's stock OpenROAD flow with positive slack at slow and fast, and drives en and trim in one whole-circuit run at each corner. signoff/pending lists each open row with its best figure, and doc/datasheet.rst is the reference manual. Every whole-IP run joins the coils, the buffer and the notch to the core through estimated leads (inductance, resistance and capacitance of TopMetal2 strips, the tank pair coupled), with each coil's own value set so that coil and lead give the tank's inductance. The lock bench also runs 19.25 and 20.75 GHz, counts the codes that start on their own and judges whether the output and the generator bias have come to rest over the judged window, and the mismatch and cosim benches prove that the oscillator runs on its own once their input is cut. The drawn core's wiring resistance is not yet in any figure: a redraw that met the resistance budget added too much capacitance and was reverted (signoff/pending, wiring_resistance).
+This version holds lock over the whole 19.5 to 20.5 GHz input band at the four corners of the specification, with one trim code per corner, on the extracted drawn core without its wiring resistance. The core (generator, cascode, oscillator with its trim, bias) is drawn in Magic, passes DRC and LVS, and every whole-IP bench simulates its extracted netlist with the notch, the buffer and the coils around it. A real-number SystemVerilog model, given the parameters that the fit bench takes at typical from block runs on the same netlist, places its lock edges within 3.94% of the transistors' lock range. The defaults in model/tripler_model.sv are first-cut values that do not meet the model row, so a chip simulation passes the fit bench's parameters for its corner, which `make model-corners` prints (see the datasheet's Model section). The control logic tripler_ctrl passes its self-checking bench and reset test, goes through the kit's stock OpenROAD flow with positive slack at slow and fast, and drives en and trim in one whole-circuit run at each corner. signoff/pending lists each open row with its best figure, and doc/datasheet.rst is the reference manual. Every whole-IP run joins the coils, the buffer and the notch to the core through estimated leads (inductance, resistance and capacitance of TopMetal2 strips, the tank pair coupled), with each coil's own value set so that coil and lead give the tank's inductance. The lock bench also runs 19.25 and 20.75 GHz, counts the codes that start on their own and judges whether the output and the generator bias have come to rest over the judged window, and the mismatch and cosim benches prove that the oscillator runs on its own once their input is cut. Counted, the drawn core's wiring resistance stops the oscillator at slow (signoff/pending, wiring_resistance).
 
 ## Block diagram
 
@@ -125,7 +125,7 @@ The clean-clone run of `.ci/run` on this version (commit a9f22ad) took 30.2 minu
 
 layout/tripler_core.tcl draws tripler_core as one cell with the kit's Magic device generators and the kit's npn13G2 cell. The generator and cascode pairs are each split into two halves on a common centroid (A B B A) about the core's vertical axis, and the oscillator pair, its tail and the trim switches, capacitors and resistors are mirrored about the same axis. The cascode is drawn with its gate row underneath, so that only the tank lies above its drains. Each HBT sits over its own side's cascode drains, and Metal4 risers drop from its collector and base onto the drain bars. The two tank nodes cross the axis on Metal5 bridges of their own, tp just over the drain bars and tn near the HBT bases, and the trim capacitors' top plates are strapped on TopMetal1 to the collector risers. Between the generator and the cascode six Metal3 tracks carry xp, gp, the two cascode gates, gn and xn. The order reads the same from either end with p and n swapped, and the x and cascode gate tracks span mirror images of their twins, so each x node sees the same neighbours. xn runs straight from the generator drains to the cascode sources. The bias sits under the input capacitors as a PMOS row and a mirrored NMOS row around a channel with one Metal4 track a net. Its device table follows build/xschem/tripler_bias.spice and must be redrawn when that netlist changes. Magic writes rppd without EXTBlock, so layout/extblock.py adds it to the GDS.
 
-The extraction is capacitance only, and this core's RF paths are single via cuts a level: about 38 ohm in each HBT collector and base lead and 31 ohm in each emitter lead at the kit's 9 ohm a cut. No whole-IP figure of this version carries that resistance, and signoff/pending lists it (wiring_resistance). The corner plan budgets each path's resistance against slow's start margin (1 to 3 ohm). A redraw to that budget, whose script wrote each path's resistance from its own cuts and squares into a table, met every budget but added 15 fF to each tank node and 21 fF to each x node, so that typical no longer locked 19.5 GHz at any code; it was reverted and stays in the project's history (see the note on the wiring capacitance). layout/lump_wiring.py, with its pytest cases, is the step that puts such a table into the extracted netlist: each path moves one pin of the devices that it selects onto a node of its own, joined to the path's hub by the path's resistance.
+The extraction is capacitance only, and this core's RF paths are single via cuts a level: about 38 ohm in each HBT collector and base lead and 31 ohm in each emitter lead at the kit's 9 ohm a cut. No whole-IP figure of this version carries that resistance, and signoff/pending lists it (wiring_resistance). With it lumped at the oscillator HBTs' collector, base and emitter, no code starts at slow, where the output follows the input only as the tank's forced response, and codes 2 and 3 stop starting at typical, so the drawn core misses the start-up row at slow (see the note on the wiring resistance). The corner plan budgets each path's resistance against slow's start margin (1 to 3 ohm). A redraw to that budget, whose script wrote each path's resistance from its own cuts and squares into a table, met every budget but added 15 fF to each tank node and 21 fF to each x node, so that typical no longer locked 19.5 GHz at any code; it was reverted and stays in the project's history (see the note on the wiring capacitance). layout/lump_wiring.py, with its pytest cases, is the step that puts such a table into the extracted netlist: each path moves one pin of the devices that it selects onto a node of its own, joined to the path's hub by the path's resistance.
 
 `signoff run signoff/tripler_core.toml` checks the drawn core alone: the kit's DRC deck, LVS against the leaf netlists without the cparasitic wire-load estimates, and the tank_current row on the extracted netlist at the four corners. Its planted fault (tests/faults/hbt_base_own_side.patch) draws each HBT's base to its own collector's tank node and is caught by LVS. doc/plots/layout_plot.py writes doc/plots/tripler_core_layout.png.
 
