@@ -429,8 +429,9 @@ transistors' by more than the model row allows. A chip simulation must pass the
 fit bench's values for its corner as parameter overrides. make model-corners
 prints them at every corner (k_ratio, k_slope_db_per_db, f0_pull_mhz_per_db, and
 f0_codeN_ghz and q_codeN for each code) in GHz and MHz per dB, where the
-parameters take Hz and Hz per dB. T_START is the lock bench's start_codeN_ns at
-the code taken. The table below gives the fitted values of the code taken.
+parameters take Hz and Hz per dB. T_START, in seconds, is the lock bench's
+start_codeN_ns at the code taken. The table below gives the fitted values of the
+code taken.
 
 .. list-table:: model at each corner (fit bench; typical in the CI run, the other corners by make model-corners; parameters from extracted runs)
    :header-rows: 1
