@@ -2,7 +2,7 @@
 
 riser-tripler is a 60 GHz injection-locked frequency tripler IP in IHP SG13G2 for a short-range 60 GHz link chip. It takes the synthesizer's differential 20 GHz signal and delivers a 60 GHz output locked to three times the input. A class-C NMOS pair generates the third harmonic, a capacitively cross-coupled cascode rejects the even harmonics, and a differential notch across the generator drains removes the fundamental before the current is injected into an HBT cross-coupled oscillator. A tuned common-emitter buffer drives the next stage.
 
-This version holds lock over the whole 19.5 to 20.5 GHz input band at the four corners of the specification, with one trim code per corner, on the extracted drawn core without its wiring resistance. The core (generator, cascode, oscillator with its trim, bias) is drawn in Magic, passes DRC and LVS, and every whole-IP bench simulates its extracted netlist with the notch, the buffer and the coils around it. A real-number SystemVerilog model, given the parameters that the fit bench takes at typical from block runs on the same netlist, places its lock edges within 3.94% of the transistors' lock range. The defaults in model/tripler_model.sv are first-cut values that do not meet the model row, so a chip simulation passes the fit bench's parameters for its corner, which `make model-corners` prints (see the datasheet's Model section). The control logic tripler_ctrl passes its self-checking bench and reset test, goes through the kit's stock OpenROAD flow with positive slack at slow and fast, and drives en and trim in one whole-circuit run at each corner. signoff/pending lists each open row with its best figure, and doc/datasheet.rst is the reference manual. Every whole-IP run joins the coils, the buffer and the notch to the core through estimated leads (inductance, resistance and capacitance of TopMetal2 strips, the tank pair coupled), with each coil's own value set so that coil and lead give the tank's inductance. The lock bench also runs 19.25 and 20.75 GHz, counts the codes that start on their own and judges whether the output and the generator bias have come to rest over the judged window, and the mismatch and cosim benches prove that the oscillator runs on its own once their input is cut. Counted, the drawn core's wiring resistance stops the oscillator at slow (signoff/pending, wiring_resistance).
+This version holds lock over the whole 19.5 to 20.5 GHz input band at the four corners of the specification, with one trim code per corner, on the extracted drawn core without its wiring resistance. The core (generator, cascode, oscillator with its trim, bias) is drawn in Magic, passes DRC and LVS, and every whole-IP bench simulates its extracted netlist with the notch, the buffer and the coils around it. A real-number SystemVerilog model, given the parameters that the fit bench takes at typical from block runs on the same netlist, places its lock edges within 3.94% of the transistors' lock range (model bench against the extracted core, clean-clone run of `.ci/run` on this version). The defaults in model/tripler_model.sv are first-cut values that do not meet the model row, so a chip simulation passes the fit bench's parameters for its corner, which `make model-corners` prints (see the datasheet's Model section). The control logic tripler_ctrl passes its self-checking bench and reset test, goes through the kit's stock OpenROAD flow with positive slack at slow and fast, and drives en and trim in one whole-circuit run at each corner. signoff/pending lists each open row with its best figure, and doc/datasheet.rst is the reference manual. Every whole-IP run joins the coils, the buffer and the notch to the core through estimated leads (inductance, resistance and capacitance of TopMetal2 strips, the tank pair coupled), with each coil's own value set so that coil and lead give the tank's inductance. The lock bench also runs 19.25 and 20.75 GHz, counts the codes that start on their own and judges whether the output and the generator bias have come to rest over the judged window, and the mismatch and cosim benches prove that the oscillator runs on its own once their input is cut. Counted, the drawn core's wiring resistance stops the oscillator at slow (signoff/pending, wiring_resistance).
 
 ## Block diagram
 
